@@ -1,0 +1,255 @@
+"""Short tests of the measurement code: known answers, both orders of a worst case, and bad input."""
+
+import subprocess
+import textwrap
+
+import numpy as np
+import pytest
+
+from anitrak_measure import MeasureError, loop, noise, settling, spectrum, waveform
+from anitrak_measure.__main__ import held_values, main, sample_instants
+
+
+# coherent FFT
+
+def tone(count=128, cycles=31, amplitude=0.5, spurs=()):
+    n = np.arange(count)
+    record = amplitude * np.sin(2 * np.pi * cycles * n / count + 0.3)
+    for harmonic_bin, dbc in spurs:
+        record += amplitude * 10 ** (dbc / 20) * np.cos(2 * np.pi * harmonic_bin * n / count)
+    return record
+
+
+def test_sfdr_known_spur():
+    dbc, spur = spectrum.sfdr(tone(spurs=[(35, -70.0)]), 31)
+    assert dbc == pytest.approx(70.0, abs=0.01)
+    assert spur == 35
+
+
+def test_sfdr_picks_the_larger_spur_in_either_order():
+    assert spectrum.sfdr(tone(spurs=[(35, -70.0), (7, -64.0)]), 31)[0] == pytest.approx(64.0, abs=0.01)
+    assert spectrum.sfdr(tone(spurs=[(35, -64.0), (7, -70.0)]), 31)[0] == pytest.approx(64.0, abs=0.01)
+
+
+def test_sfdr_ignores_dc():
+    assert spectrum.sfdr(tone(spurs=[(35, -80.0)]) + 0.2, 31)[0] == pytest.approx(80.0, abs=0.01)
+
+
+def test_sfdr_amplitude():
+    assert spectrum.amplitude(tone(amplitude=0.5), 31) == pytest.approx(0.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("record, cycles", [(tone(), 30), (tone()[:6], 1), (np.full(128, np.nan), 31), (tone(), 32)])
+def test_sfdr_rejects_bad_records(record, cycles):
+    with pytest.raises(MeasureError):
+        spectrum.sfdr(record, cycles)
+
+
+# settling
+
+def test_settling_of_a_rising_exponential():
+    t = np.linspace(0, 60e-9, 60001)
+    start, tau = 10e-9, 2e-9
+    v = np.where(t < start, -0.5, 0.5 - np.exp(-(t - start) / tau))
+    assert settling.settling_time(t, v, start, 0.5, 0.5e-3) == pytest.approx(tau * np.log(2000), rel=1e-3)
+
+
+def test_settling_of_a_falling_step_and_a_later_start():
+    t = np.linspace(0, 60e-9, 60001)
+    start, tau = 20e-9, 1e-9
+    v = np.where(t < start, 0.5, -0.5 + np.exp(-(t - start) / tau))
+    assert settling.settling_time(t, v, start, -0.5, 0.5e-3) == pytest.approx(tau * np.log(2000), rel=1e-3)
+
+
+def test_settling_counts_a_late_excursion():
+    t = np.linspace(0, 60e-9, 60001)
+    v = np.where((t > 30e-9) & (t < 31e-9), 0.01, 0.0)
+    assert settling.settling_time(t, v, 10e-9, 0.0, 1e-3) == pytest.approx(21e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("band, start", [(0.0, 1e-9), (1e-3, 100e-9)])
+def test_settling_rejects_bad_arguments(band, start):
+    t = np.linspace(0, 60e-9, 601)
+    with pytest.raises(MeasureError):
+        settling.settling_time(t, np.zeros_like(t), start, 0.0, band)
+
+
+def test_settling_fails_when_never_settled():
+    t = np.linspace(0, 60e-9, 601)
+    with pytest.raises(MeasureError):
+        settling.settling_time(t, np.ones_like(t), 1e-9, 0.0, 1e-3)
+
+
+# noise
+
+def test_white_noise_integrates_to_density_times_root_bandwidth():
+    f = np.logspace(3, 9, 601)
+    assert noise.integrated_rms(f, np.full(f.size, 10e-9), 1e9) == pytest.approx(10e-9 * np.sqrt(1e9 - 1e3), rel=1e-6)
+
+
+def test_noise_stops_at_fmax():
+    f = np.linspace(0, 2e9, 2001)
+    assert noise.integrated_rms(f, np.full(f.size, 1e-9), 1e9) == pytest.approx(1e-9 * np.sqrt(1e9), rel=1e-6)
+
+
+def test_ktc():
+    assert noise.ktc_differential(5.5e-12, 26.85) == pytest.approx(np.sqrt(2 * 1.380649e-23 * 300.0 / 5.5e-12), rel=1e-9)
+    assert noise.ktc_differential(5.5e-12, 125) > noise.ktc_differential(5.5e-12, -40)
+    assert noise.total(3.0, 4.0) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("f, density, f_max", [
+    (np.logspace(3, 8, 11), np.ones(11), 1e9),
+    (np.logspace(3, 9, 11), -np.ones(11), 1e9),
+    (np.logspace(9, 3, 11), np.ones(11), 1e9),
+    (np.logspace(3, 9, 11), np.full(11, np.nan), 1e9),
+])
+def test_noise_rejects_bad_spectra(f, density, f_max):
+    with pytest.raises(MeasureError):
+        noise.integrated_rms(f, density, f_max)
+
+
+def test_ktc_rejects_bad_values():
+    for capacitance, celsius in [(0.0, 27), (-1e-12, 27), (5e-12, -300)]:
+        with pytest.raises(MeasureError):
+            noise.ktc_differential(capacitance, celsius)
+
+
+# loop gain
+
+def two_pole(f, dc=1000.0, p1=1e5, p2=1e8):
+    s = 2j * np.pi * f
+    return dc / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+
+
+def test_phase_margin_of_two_poles():
+    f = np.logspace(3, 10, 7001)
+    margin, unity = loop.phase_margin(f, two_pole(f))
+    # |T| = 1 where f^2 (1 + (f/p2)^2) = (dc p1)^2
+    x = np.sqrt((-1 + np.sqrt(1 + 4 * (1000 * 1e5 / 1e8) ** 2)) / 2) * 1e8
+    assert unity == pytest.approx(x, rel=1e-3)
+    assert margin == pytest.approx(180 - np.degrees(np.arctan(x / 1e5) + np.arctan(x / 1e8)), abs=0.05)
+
+
+def test_phase_margin_rejects_positive_feedback_and_no_crossing():
+    f = np.logspace(3, 10, 701)
+    with pytest.raises(MeasureError):
+        loop.phase_margin(f, -two_pole(f))
+    with pytest.raises(MeasureError):
+        loop.phase_margin(f, two_pole(f) * 1e6 / (1 + 0 * f))
+    with pytest.raises(MeasureError):
+        loop.phase_margin(f, two_pole(f) / 1e4)
+
+
+def test_double_injection_recovers_a_loaded_loop():
+    rng = np.random.default_rng(7)
+    g = rng.normal(size=5) + 1j * rng.normal(size=5)
+    z = rng.normal(size=5) + 1j * rng.normal(size=5)
+    y = rng.normal(size=5) + 1j * rng.normal(size=5)
+    delta = 1 + g + z * y
+    v_driving = -(g + z * y) / delta
+    i_through = -(1 + g) / delta
+    assert np.allclose(loop.loop_gain(v_driving, i_through), g / (1 + z * y))
+
+
+def test_double_injection_in_ngspice(tmp_path):
+    """An inverting gain of 100 through 1 kohm into 3 kohm and a capacitor gives T = 75 / (1 + s C 750 ohm)."""
+    deck = tmp_path / "loop.sp"
+    deck.write_text(textwrap.dedent("""\
+        * double injection check
+        eamp a 0 0 y 100
+        rout a x 1k
+        rin y 0 3k
+        cpole x 0 159.155p
+        vz y x dc 0 ac 1
+        iz 0 y dc 0 ac 0
+        .control
+        ac dec 50 1k 10g
+        let b = v(x)
+        alter vz ac = 0
+        alter iz ac = 1
+        ac dec 50 1k 10g
+        let c = -i(vz)
+        let f = real(ac1.frequency)
+        let br = real(ac1.b)
+        let bi = imag(ac1.b)
+        let cr = real(c)
+        let ci = imag(c)
+        wrdata {out} br bi cr ci
+        .endc
+        .end
+        """).format(out=tmp_path / "loop.txt"))
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    data = waveform.read_wrdata(tmp_path / "loop.txt", ["b_re", "b_im", "c_re", "c_im"])
+    gain = loop.loop_gain(data["b_re"] + 1j * data["b_im"], data["c_re"] + 1j * data["c_im"])
+    s = 2j * np.pi * data["x"]
+    expected = 75 / (1 + s * 750 * 159.155e-12)
+    assert np.allclose(gain, expected, rtol=1e-3)
+
+
+# waveforms and worst cases
+
+def test_worst_and_least_in_both_orders():
+    assert waveform.worst([0.002, -0.005]) == -0.005
+    assert waveform.worst([-0.005, 0.002]) == -0.005
+    assert waveform.least([61.0, 55.0]) == 55.0
+    assert waveform.least([55.0, 61.0]) == 55.0
+    for bad in ([], [1.0, float("nan")]):
+        with pytest.raises(MeasureError):
+            waveform.worst(bad)
+        with pytest.raises(MeasureError):
+            waveform.least(bad)
+
+
+def test_crossings_rising_and_falling():
+    t = np.linspace(0, 1, 1001)
+    v = -np.cos(2 * np.pi * 2 * t)
+    assert np.allclose(waveform.crossings(t, v, 0.0, rising=True), [0.125, 0.625], atol=1e-6)
+    assert np.allclose(waveform.crossings(t, v, 0.0, rising=False), [0.375, 0.875], atol=1e-6)
+
+
+def clock_record():
+    t = np.arange(0, 500e-9, 0.1e-9)
+    clk = np.where((t % 50e-9) < 25e-9, 1.8, 0.0)
+    clk[t < 10e-9] = 0.0
+    return t, clk
+
+
+def test_held_values_read_one_ns_before_track():
+    t, clk = clock_record()
+    out = t.copy()
+    reads, held = held_values(t, clk, out, 1.8, skip=1)
+    assert np.allclose(held, reads)
+    assert np.allclose(reads[:3], [49e-9, 99e-9, 149e-9], atol=0.11e-9)
+    assert np.allclose(sample_instants(t, clk, 1.8, reads)[:3], [25e-9, 75e-9, 125e-9], atol=0.11e-9)
+
+
+def write_columns(path, x, columns):
+    np.savetxt(path, np.column_stack([part for column in columns for part in (x, column)]))
+
+
+def test_wrdata_rejects_missing_short_and_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        waveform.read_wrdata(tmp_path / "none.txt", ["a"])
+    write_columns(tmp_path / "one.txt", np.arange(5.0), [np.arange(5.0)])
+    with pytest.raises(MeasureError):
+        waveform.read_wrdata(tmp_path / "one.txt", ["a", "b"])
+    (tmp_path / "bad.txt").write_text("0 1\n1 oops\n")
+    with pytest.raises(MeasureError):
+        waveform.read_wrdata(tmp_path / "bad.txt", ["a"])
+
+
+def test_command_line_sfdr_and_bad_input(tmp_path, capsys):
+    t, clk = clock_record()
+    t = np.arange(0, 140 * 50e-9, 0.1e-9)
+    clk = np.where((t % 50e-9) < 25e-9, 1.8, 0.0)
+    n = np.floor((t - 25e-9) / 50e-9)
+    out = 0.5 * np.sin(2 * np.pi * 31 * n / 128) + 0.5e-3 * np.sin(2 * np.pi * 3 * 31 * n / 128)
+    write_columns(tmp_path / "sfdr.txt", t, [clk, out])
+    assert main(["--vdd", "1.8", "sfdr", str(tmp_path / "sfdr.txt"), "--cycles", "31", "--skip", "2"]) == 0
+    printed = capsys.readouterr().out
+    assert "sfdr_dbc = 60.0" in printed
+    (tmp_path / "empty.txt").write_text("")
+    assert main(["--vdd", "1.8", "sfdr", str(tmp_path / "empty.txt"), "--cycles", "31"]) == 2
+    assert "Error" in capsys.readouterr().out
