@@ -92,7 +92,7 @@ def cmd_settle(args):
 def cmd_noise(args):
     data = waveform.read_wrdata(args.file, ["density"])
     track = noise.integrated_rms(data["x"], data["density"], args.fmax)
-    cap = waveform.read_wrdata(args.cap_file, ["current"])
+    cap = waveform.read_wrdata(args.cap_file, ["current"], min_rows=1)
     frequency, current = cap["x"][0], cap["current"][0]
     if not frequency > 0:
         raise MeasureError("the capacitance file has no frequency")

@@ -8,7 +8,7 @@ import numpy as np
 from . import MeasureError
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, min_rows=2):
     """Columns of a wrdata file, which repeats the scale before every vector, as {name: array} plus 'x'."""
     path = Path(path)
     if not path.is_file():
@@ -17,8 +17,8 @@ def read_wrdata(path, names):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path}: not a table of numbers ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
-        raise MeasureError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, expected {2 * len(names)} columns")
+    if data.shape[0] < min_rows or data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, expected {2 * len(names)} columns and {min_rows} or more rows")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: holds a value that is not a number")
     scale = data[:, 0]

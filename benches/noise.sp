@@ -2,7 +2,11 @@
 .include ../spice/anitrak.spice
 .include include/fixture.inc
 .include include/normal.inc
-.include include/static_inputs.inc
+* inputs at their common mode through 50 ohm, the + side marked for .noise
+vip ipx 0 dc 0.9 ac 1
+vin inx 0 dc 0.9
+rip ipx inp 50
+rin inx inn 50
 vclk clkx 0 dc {vdd}
 rclk clkx clk 50
 

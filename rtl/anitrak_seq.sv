@@ -1,13 +1,10 @@
-// anitrak_seq: test-mode sequencer of the anitrak track-and-hold.
-//
-// The tester's test_en and the release of rst_n are brought into the clk
-// domain by two-flop synchronisers, and the synchronised test_en drives tst,
-// which powers the test path. While tst is high the sequencer counts frames
-// of 85 clock periods: 64 samples run normally, then freeze is held high for
-// 21 periods so the 64th sample stays held for 1.075 us at 20 MHz. Every flop
-// that can reach freeze runs on the falling edge of clk, so freeze only
-// changes while clk is low and the next track pulse is always a full half
-// period.
+// The sequencer brings the tester's test_en and the release of rst_n into the
+// clk domain through two-flop synchronisers, and the synchronised test_en
+// becomes tst, which powers the test path. While tst is high it runs frames
+// of 85 clock periods, in which 64 samples are taken as usual and freeze is
+// then held high for 21 periods, so the 64th sample is held for 1.075 us at
+// 20 MHz. Every flop runs on the falling edge of clk, so freeze changes only
+// while clk is low and the track pulse after it is never a runt.
 
 `timescale 1ns / 1ps
 
