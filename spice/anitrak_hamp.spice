@@ -19,7 +19,8 @@ XM2 ap xn tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=31.9 
 * stage one load, side p
 XMSp ap vbn dgp vss sky130_fd_pr__nfet_01v8 w=55 l=1 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ fixed 275 uA of the sink
 XRGp dgp vss vss sky130_fd_pr__res_high_po w=5.73 l=11.53 $ 727 ohm, 0.2 V drop, quieter than the bare sink
-XMCp ap cmg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ about 50 uA, set by the CM loop
+XMCp ap cmg dcp vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ about 55 uA, set by the CM loop
+XRCp dcp vss vss sky130_fd_pr__res_high_po w=1.41 l=9.63 $ degeneration, lowers the noise of MC
 XMIp bp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 30 uA into the class-AB control
 XMFNp bp vnf ap vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floating class-AB control, same as MRN
 XMFPp ap vpf bp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ floating class-AB control, same as MRP
@@ -35,7 +36,8 @@ XCCbp zbp outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF Miller cap
 * stage one load, side n
 XMSn an vbn dgn vss sky130_fd_pr__nfet_01v8 w=55 l=1 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ fixed 275 uA of the sink
 XRGn dgn vss vss sky130_fd_pr__res_high_po w=5.73 l=11.53 $ 727 ohm, 0.2 V drop, quieter than the bare sink
-XMCn an cmg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ about 50 uA, set by the CM loop
+XMCn an cmg dcn vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ about 55 uA, set by the CM loop
+XRCn dcn vss vss sky130_fd_pr__res_high_po w=1.41 l=9.63 $ degeneration, lowers the noise of MC
 XMIn bn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 30 uA into the class-AB control
 XMFNn bn vnf an vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floating class-AB control, same as MRN
 XMFPn an vpf bn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ floating class-AB control, same as MRP
@@ -69,19 +71,23 @@ XRSN outn cms vss sky130_fd_pr__res_high_po w=0.69 l=41.29 $ matches XRSP
 * CMFB amplifier
 XMCT1 cmt1 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA half tail
 XMCT2 cmt2 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA half tail
-XRCD cmt1 cmt2 vss sky130_fd_pr__res_high_po w=0.69 l=2.07 $ degeneration, CM loop crosses near 30 MHz
+XRCD cmt1 cmt2 vss sky130_fd_pr__res_high_po w=0.69 l=2.07 $ degeneration, CM loop crosses at 20 to 52 MHz
 XMCS cmd1 cms cmt1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lvt keeps the tail in saturation at 0.9 V input
 XMCR cmd2 vcm cmt2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matches MCS
 XMCL1 cmd1 cmd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy load, balances the drains
 XMCL2 cmd2 cmd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt leaves room for MCR
 XMCM cmo cmd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 30 uA to the cmo diode
-XMCD cmo cmo vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 30 uA, high gm puts the cmg pole past the CM crossover
+XMCD cmo cmo dcd vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 30 uA, half of MC
+XRCM dcd vss vss sky130_fd_pr__res_high_po w=1.41 l=20.47 $ twice XRCp, matches the MC ratio
 
 * wire load
 Cw_vbn vbn vss 5f $ wire
 Cw_dgr dgr vss 3f $ wire
 Cw_dgp dgp vss 5f $ wire
 Cw_dgn dgn vss 5f $ wire
+Cw_dcp dcp vss 3f $ wire
+Cw_dcn dcn vss 3f $ wire
+Cw_dcd dcd vss 3f $ wire
 Cw_vbp vbp vss 10f $ wire
 Cw_tail tail vss 15f $ wire
 Cw_ap ap vss 10f $ wire
