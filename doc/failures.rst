@@ -46,3 +46,80 @@ Error amplifier headroom at ss_cold
 With 0.5 um diode loads y sat at 0.40 V at ss_cold while A's tail node sat at 0.23 V, which left A's input pair
 0.16 V and nearly in triode (operating point, ss_cold). Shortening the loads to 0.25 um lowered their Vsg and put y
 at 0.52 V.
+
+G_mfb clipped in every hold and cost SFDR
+-----------------------------------------
+
+With G_mfb on a 0.64 mA tail the ``sfdr`` bench gave 58.2 dBc at tt and 52.8 dBc at ff_hot, third harmonic in both.
+Reading the same run at other times showed where it came from: at tt the held samples gave 77 dBc 4 ns into the
+hold and 58 dBc 24 ns into it. In hold the input keeps driving S, and a full-scale tone at 4.84375 MHz moves each
+input by up to 0.18 V in 24 ns, 0.41 mA per side, against the 0.32 mA that the pair could steer. Once G_mfb clips,
+S moves and the feedback resistors pull on the held output.
+
+Fix: G_mfb now has a 0.8 mA tail and G_mff 1.2 mA (N stays 1.5), with the sinks and the Sigma CMFB range scaled to
+match. The ``sfdr`` bench then gave 65.4 to 75.6 dBc over the five corners, and whole-chip power at tt rose from
+6.8 to 7.8 mW. The plan had the tails at 0.67 and 1.0 mA.
+
+Hold amplifier margin inside the track loop, and its noise
+----------------------------------------------------------
+
+The first hold amplifier gave 37.6 deg at 364 MHz in the ``loop`` bench's loop through C_H with the switch closed,
+because there the loop at X also carries the outer track loop, whose local loop crosses near 310 MHz. Its
+closed-loop response peaked 1.8 times at 317 MHz, which put about 260 uV of the 371 uV of the ``noise`` bench at tt
+on the hold amplifier, and the peaking made the ``settle`` bench ring for 24 to 30 ns at the hot corners.
+
+Fix: lead-lag Miller compensation (0.75 pF on the nfet output gate, 0.25 pF on the pfet one, 1.1 kohm nulling
+resistor), source-degenerated first-stage sinks, and a wider input pair with its wells on vdd, since at ff_hot the
+pair tied to its tail had been at the edge of triode. The loop through C_H is now 57.4 deg or more with the switch
+closed, the amplifier's noise share is 149 uV at tt, and settling is 10.5 to 17.4 ns. The block takes 1.48 mA
+against 1.4 mA in the plan. Its DC gain is still about 30 dB, which the headroom at 1.7 V does not let cascodes
+raise.
+
+The test buffer lagged the core in long holds
+---------------------------------------------
+
+In the 1.075 us hold of test mode the input keeps moving, G_mfb clips, and the core output moves about 8 mV peak to
+peak at 4.84 MHz (``testmode`` bench, tt). A test buffer crossing at 7 MHz followed that with a lag, and the pad
+differed from the core output by 3.6 to 6.9 mV at the read instant (tt, ss_hot, ff_hot). The buffer now crosses at
+58 to 90 MHz with 66 to 78 deg and 0.9 mA in test mode, and the error fell to 0.34 mV at tt and 0.58 mV at ss_hot.
+
+Noise above the limit
+---------------------
+
+The plan's estimate of 186 uV assumed an excess noise factor of 3 for the transconductor. The ``noise`` bench gives
+more than that at every corner. The attempts so far, all with N = 1.5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - C_H
+     - Power at tt
+     - Noise at tt
+     - Worst noise
+   * - first cut
+     - 5.5 pF
+     - 6.8 mW
+     - 371 uV
+     - 478 uV (ff_hot)
+   * - G_mfb and G_mff tails raised
+     - 5.5 pF
+     - 7.4 mW
+     - 284 uV
+     - 340 uV (ff_hot)
+   * - second hold amplifier
+     - 5.5 pF
+     - 7.8 mW
+     - 278 uV
+     - 326 uV (ff_hot)
+   * - C_H raised
+     - 6.5 pF
+     - 7.8 mW
+     - 263 uV
+     - 305 uV (ff_hot)
+
+Raising C_H to 6.5 pF took 6% off the noise but left 0.8 ns of settling margin at ss_hot (19.2 ns), so C_H stays at
+5.5 pF. At tt the transconductor gives 216 uV (the S sinks 83 uV a side, A's input pair 69, the Sigma sinks 67,
+G_mfb 50, G_mff 48, the Sigma CM sinks 45), the hold amplifier 149 uV, and the resistors and 50 ohm sources about
+120 uV. Halving the transconductor's part needs about four times the current in its sinks and pairs, which the power
+row does not allow, so the row stays open.
