@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it, and a second review of the plan added
 two cases later. Each row gives the failing case, its severity, what the design does about it, and the run that
-covers it with its figure. Figures are from the CI run named under Results in the README, on schematic netlists
+covers it with its figure. Figures are from the CI run of commit d8c6dd6 named under Results in the README, on schematic netlists
 with junction areas and estimated wire loads, worst over the five corners unless a corner is named.
 
 .. list-table::
@@ -15,4 +15,98 @@ with junction areas and estimated wire loads, worst over the five corners unless
      - Severity
      - Fix, or the reason for none
      - Covered by
-REVIEW_ROWS
+   * - 1
+     - Folded outputs of G_mfb and G_mff could not deliver the slew current within the power row.
+     - high
+     - No fold on G_mfb and G_mff. G_mff drives Sigma through a pfet cascode, G_mfb drives S directly (no cascode, for headroom), and nfet sinks take half a tail each. Only the error amplifier A folded in the plan, and A is now a plain pair (see 4).
+     - ``settle``: 17.4 ns worst (ss_hot), X common mode printed. ``power``: 7.75 mW at tt.
+   * - 2
+     - Settling closed at typical missed at the slow corners.
+     - high
+     - Closed at every corner in simulation. The second hold amplifier removed the ringing that set the settling time at the hot corners.
+     - ``settle`` at every corner: 10.5 to 17.4 ns.
+   * - 3
+     - Track-loop phase margin fell to about 44 deg at the fast corners.
+     - high
+     - Local loop and hold amplifier kept several times above the track loop's crossing, and the hold amplifier compensated with a zero near its crossover.
+     - ``loop`` and ``loop_schematic``: 56.1 deg worst (ff_hot), track loop crossing 58 to 107 MHz.
+   * - 4
+     - pfet_01v8 pairs had no operating point at ss_cold.
+     - high
+     - pfet_01v8_lvt for G_mfb, G_mff and the hold amplifier's input. y comes from diode and cross-coupled regular-vt pfet loads on A rather than a replica and a CMFB, so the headroom above the lvt tails follows process and temperature. y sits at 0.52 V (ss_cold) to 1.05 V (ff_hot).
+     - ``startup``: ready within 0.13 us at every corner. ``loop`` at ss_cold: track loop 72.7 deg, loop through C_H 57.4 deg.
+   * - 5
+     - Noise margin was about 3%, not 13%.
+     - high
+     - Not fixed. C_H, the tails and the hold amplifier were tried (doc/failures.rst), and the row stays open.
+     - ``noise``: 245 to 326 uV against 200 uV. Open in signoff/pending.
+   * - 6
+     - The hold amplifier's 1.3 mA was its floor.
+     - medium
+     - 1.48 mA, class-AB output with lvt devices.
+     - ``power``: 7.75 mW at tt. ``settle``: 17.4 ns worst.
+   * - 7
+     - G_mfb clipped in every hold of the SFDR tone.
+     - medium
+     - G_mfb tail raised to 0.8 mA (0.4 mA a side, the input current of a 24 ns hold at full scale) and G_mff to 1.2 mA. Held values are read 1 ns before the next track edge.
+     - ``sfdr``: 65.4 dBc worst (ff_hot). ``testmode`` holds a full-scale tone: 0.85 mV worst.
+   * - 8
+     - The Sigma CMFB load changes 25 times between track and hold.
+     - medium
+     - The dummy node carries a 5.4 pF MOS replica of C_H and 50 kohm to the 0.5 V reference.
+     - ``cmfb``: Sigma loop 68.8 deg or more in track and 73.7 deg or more in hold.
+   * - 9
+     - The test pin's synchroniser moved the frame by one period, so the 1 us read could fall outside the hold.
+     - medium
+     - freeze held for 21 periods, a 1.075 us hold in an 85-period frame.
+     - ``testmode``: reads at 1 us into each of four long holds. The sequencer's own bench comes later.
+   * - 10
+     - An asynchronous reset could cut a track pulse short.
+     - low
+     - freeze is launched and reset only on the falling edge of clk.
+     - ``function``: shortest track pulse 25.06 ns. Reset test comes with the sequencer's bench.
+   * - 11
+     - Power had little margin after the fixes.
+     - high
+     - Power and noise measured together at every step (doc/failures.rst). Power now sits 0.25 mW under the row.
+     - ``power``: 7.75 mW at tt.
+   * - 12
+     - The local loop's crossover spread 2.5 to 1 over the corners, and long channels slowed it.
+     - medium
+     - G_mfb and G_mff at L = 0.5 um, A at 0.35 um.
+     - ``local``: 67.8 deg worst (ff_cold), crossing 270 to 562 MHz.
+   * - 13
+     - A floating class-AB control does not fit under 1.7 V with a pfet_01v8 output device.
+     - medium
+     - pfet_01v8_lvt output device.
+     - ``sfdr`` and ``function`` at ss_cold: 68.5 dBc, 2.1 mV.
+   * - 14
+     - No transistor pair can sense the output common mode, and Sigma had no 0.5 V reference.
+     - medium
+     - Output CM sensed by res_high_po resistors, Sigma CM by lvt pairs against a 0.5 V divider in anitrak_bias.
+     - ``cmfb``: 68.8 deg worst (ff_cold).
+   * - 15
+     - The test buffer cannot follow 0.65 to 1.15 V with one input pair at ss_cold.
+     - medium
+     - Complementary lvt input pairs in anitrak_tbuf.
+     - ``buffer``: 66.4 deg worst. ``testmode`` at ss_cold: 0.24 mV.
+   * - 16
+     - The switch's drop at the slew current squeezed the G_mff cascode.
+     - low
+     - Track switch 30 um at 0.15 um.
+     - ``settle`` at ss_hot: 17.4 ns.
+   * - 17
+     - The block diagram joined the input to the output.
+     - low
+     - Diagram redrawn. In anitrak_rnet only R_fb crosses over.
+     - Netlist read: anitrak_rnet and anitrak_core.
+   * - 18
+     - No bench measured the hold amplifier's own loop through C_H, which in hold is the only differential loop around it.
+     - medium
+     - ``loop`` opens the loop at the hold amplifier's inputs with the switch closed and open, and prints the lowest of these and the track loop as pm_deg.
+     - ``loop``: through C_H 57.4 deg or more with the switch closed, 67.9 deg or more with it open.
+   * - 19
+     - A bias holding gm R constant would starve the slew current at ss_cold and break settling.
+     - medium
+     - Does not apply: the G_mfb and G_mff tails come from the fixed 20 uA reference, not from a resistor-tracking bias.
+     - ``settle`` at ss_cold: 10.5 ns.

@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each note gives what failed, why, and what was changed. Figures name the bench and corner that showed them.
+Each note gives what failed, why, and what was changed. Figures name the bench and corner that showed them. Figures
+before a fix come from single bench runs during design. Figures after a fix are those of the CI run of commit
+d8c6dd6 where that run made them, and otherwise of the bench run that the note names.
 
 Error amplifier output common mode oscillated
 ---------------------------------------------
@@ -81,7 +83,8 @@ The test buffer lagged the core in long holds
 In the 1.075 us hold of test mode the input keeps moving, G_mfb clips, and the core output moves about 8 mV peak to
 peak at 4.84 MHz (``testmode`` bench, tt). A test buffer crossing at 7 MHz followed that with a lag, and the pad
 differed from the core output by 3.6 to 6.9 mV at the read instant (tt, ss_hot, ff_hot). The buffer now crosses at
-58 to 90 MHz with 66 to 78 deg and 0.9 mA in test mode, and the error fell to 0.34 mV at tt and 0.58 mV at ss_hot.
+58 to 90 MHz with 66 to 78 deg and 0.9 mA in test mode, and the error fell to 0.24 to 0.85 mV over the five
+corners.
 
 Noise above the limit
 ---------------------
