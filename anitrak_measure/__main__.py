@@ -127,7 +127,8 @@ def cmd_pad(args):
     reads = starts + args.read_after
     error = waveform.value_at(data["x"], data["pad"], reads) - waveform.value_at(data["x"], data["core"], reads)
     core = waveform.value_at(data["x"], data["core"], reads)
-    offset, rest = error[0], error[1:]
+    # the first long hold is taken at zero input, and gives the static offset of the test path
+    offset, rest = error[0] + 0.0, error[1:]
     print(f"offset_mv = {1e3 * offset:.4f}")
     print(f"held_span_v = {core[1:].max() - core[1:].min():.4f}")
     print(f"pad_err_mv = {1e3 * abs(waveform.worst(rest - offset)):.4f}")

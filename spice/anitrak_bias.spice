@@ -14,23 +14,23 @@ XMpn ibtn pr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps
 
 * 0.5 V reference
 XRt1 vdd rt1 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ 5 kohm units, 13 over 5 gives 0.5 V at 1.8 V for 20 uA
-XRt2 rt1 rt2 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRt3 rt2 rt3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRt4 rt3 rt4 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRt5 rt4 rt5 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRt6 rt5 rt6 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRt7 rt6 rt7 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRt8 rt7 rt8 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRt9 rt8 rt9 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRt10 rt9 rt10 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRt11 rt10 rt11 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRt12 rt11 rt12 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRt13 rt12 vref vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRt2 rt1 rt2 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ as XRt1
+XRt3 rt2 rt3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ as XRt1
+XRt4 rt3 rt4 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ as XRt1
+XRt5 rt4 rt5 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ as XRt1
+XRt6 rt5 rt6 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ as XRt1
+XRt7 rt6 rt7 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ as XRt1
+XRt8 rt7 rt8 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ as XRt1
+XRt9 rt8 rt9 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ as XRt1
+XRt10 rt9 rt10 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ as XRt1
+XRt11 rt10 rt11 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ as XRt1
+XRt12 rt11 rt12 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ as XRt1
+XRt13 rt12 vref vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ as XRt1
 XRb1 vref rb1 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ same unit, the divider ratio is set by matching
-XRb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRb5 rb4 vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ as XRb1
+XRb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ as XRb1
+XRb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ as XRb1
+XRb5 rb4 vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ as XRb1
 XMcv vdd vref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 1.7 pF filters the 18 kohm source
 
 * wire load

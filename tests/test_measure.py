@@ -253,3 +253,70 @@ def test_command_line_sfdr_and_bad_input(tmp_path, capsys):
     (tmp_path / "empty.txt").write_text("")
     assert main(["--vdd", "1.8", "sfdr", str(tmp_path / "empty.txt"), "--cycles", "31"]) == 2
     assert "Error" in capsys.readouterr().out
+
+
+def test_command_line_pad_removes_the_offset_and_takes_the_worst(tmp_path, capsys):
+    t = np.arange(0, 20e-6, 10e-9)
+    starts = [2e-6, 6e-6, 10e-6, 14e-6]
+    freeze = np.zeros_like(t)
+    for start in starts:
+        freeze[(t >= start) & (t < start + 1.075e-6)] = 1.8
+    core = np.zeros_like(t)
+    pad = np.full_like(t, 0.5e-3)
+    for start, value, error in zip(starts[1:], [0.4, -0.45, 0.2], [0.3e-3, -1.2e-3, 0.7e-3]):
+        window = (t >= start) & (t < start + 1.075e-6)
+        core[window] = value
+        pad[window] = value + 0.5e-3 + error
+    write_columns(tmp_path / "pad.txt", t, [freeze, pad, core])
+    assert main(["--vdd", "1.8", "pad", str(tmp_path / "pad.txt")]) == 0
+    printed = capsys.readouterr().out
+    assert "offset_mv = 0.5000" in printed
+    assert "pad_err_mv = 1.2000" in printed
+    assert "held_span_v = 0.8500" in printed
+
+
+def test_command_line_pad_needs_a_zero_input_hold(tmp_path, capsys):
+    t = np.arange(0, 5e-6, 10e-9)
+    freeze = np.where((t > 2e-6) & (t < 3.1e-6), 1.8, 0.0)
+    write_columns(tmp_path / "pad.txt", t, [freeze, np.zeros_like(t), np.zeros_like(t)])
+    assert main(["--vdd", "1.8", "pad", str(tmp_path / "pad.txt")]) == 2
+    assert "Error" in capsys.readouterr().out
+
+
+def held_record(error_after):
+    """Held output that equals the input at each sampling edge, plus error_after(sample index)."""
+    t = np.arange(0, 1000e-9, 0.1e-9)
+    clk = np.where((t % 50e-9) < 25e-9, 1.8, 0.0)
+    index = np.floor((t - 25e-9) / 50e-9)
+    vin = 0.3 * np.sin(2 * np.pi * t / 800e-9)
+    held = 0.3 * np.sin(2 * np.pi * (index * 50e-9 + 25e-9) / 800e-9)
+    out = np.where((t % 50e-9) >= 25e-9, held + np.vectorize(error_after)(index), vin)
+    return t, clk, out, vin
+
+
+def test_command_line_held_error_and_track_width(tmp_path, capsys):
+    t, clk, out, vin = held_record(lambda k: 4e-3 if k == 7 else -1e-3)
+    write_columns(tmp_path / "held.txt", t, [clk, out, vin, clk])
+    assert main(["--vdd", "1.8", "held", str(tmp_path / "held.txt"), "--skip", "1"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    # the sampling edge is found 0.05 ns early on this 0.1 ns grid, where the input moves 0.12 mV
+    assert float(printed["held_err_mv"]) == pytest.approx(4.0, abs=0.2)
+    assert float(printed["track_min_ns"]) == pytest.approx(25.0, abs=0.1)
+
+
+def test_command_line_ready_time(tmp_path, capsys):
+    t, clk, out, vin = held_record(lambda k: 0.05 if k < 6 else 0.0)
+    write_columns(tmp_path / "held.txt", t, [clk, out, vin, clk])
+    assert main(["--vdd", "1.8", "held", str(tmp_path / "held.txt"), "--ready", "100e-9"]) == 0
+    # sample 6 is taken at the clock edge at 325 ns
+    assert "ready_us = 0.2250" in capsys.readouterr().out
+
+
+def test_command_line_settle(tmp_path, capsys):
+    t = np.linspace(0, 400e-9, 40001)
+    start, tau = 200.1e-9, 2e-9
+    out = np.where(t < start, -0.5, 0.5 - np.exp(-(t - start) / tau))
+    write_columns(tmp_path / "settle.txt", t, [out, np.full_like(t, 0.5)])
+    assert main(["settle", str(tmp_path / "settle.txt"), "--start", "200.1e-9", "--final-from", "300e-9", "--final-to", "400e-9"]) == 0
+    printed = capsys.readouterr().out
+    assert f"settle_ns = {tau * np.log(2000) * 1e9:.2f}" in printed
