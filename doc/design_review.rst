@@ -33,7 +33,7 @@ with junction areas and estimated wire loads, worst over the five corners unless
    * - 4
      - pfet_01v8 pairs had no operating point at ss_cold.
      - high
-     - pfet_01v8_lvt for G_mfb, G_mff and the hold amplifier's input. y comes from diode and cross-coupled regular-vt pfet loads on A rather than a replica and a CMFB, so the headroom above the lvt tails follows process and temperature. y sits at 0.52 V (ss_cold) to 1.05 V (ff_hot).
+     - pfet_01v8_lvt for G_mfb, G_mff and the hold amplifier's input. y comes from diode and cross-coupled regular-vt pfet loads on A rather than a replica and a CMFB, so the headroom above the lvt tails follows process and temperature. A design-time operating-point run put y at 0.52 V (ss_cold) to 1.05 V (ff_hot).
      - ``startup``: ready within 0.13 us at every corner. ``loop`` at ss_cold: track loop 72.7 deg, loop through C_H 57.4 deg.
    * - 5
      - Noise margin was about 3%, not 13%.

@@ -40,14 +40,15 @@ the Sigma CMFB sat at the end of its range with Sigma 110 mV under its 0.5 V tar
 
 Fix: every mirror copies its reference finger for finger, the tails are 1 um long with 0.3 to 0.4 V across them, the
 G_mfb cascode at S was dropped to free that headroom, and the Sigma CMFB controls 0.18 mA of each 0.48 mA sink with
-twice the sense current. Sigma sits within 3 mV of 0.5 V at tt and within 70 mV at ff_hot.
+twice the sense current. An operating-point run of the whole circuit in track (a design-time run, not a committed
+bench) then put Sigma within 3 mV of 0.5 V at tt and within 70 mV at ff_hot.
 
 Error amplifier headroom at ss_cold
 -----------------------------------
 
 With 0.5 um diode loads y sat at 0.40 V at ss_cold while A's tail node sat at 0.23 V, which left A's input pair
-0.16 V and nearly in triode (operating point, ss_cold). Shortening the loads to 0.25 um lowered their Vsg and put y
-at 0.52 V.
+0.16 V and nearly in triode (design-time operating-point run in track, ss_cold). Shortening the loads to 0.25 um
+lowered their Vsg and put y at 0.52 V in the same run.
 
 G_mfb clipped in every hold and cost SFDR
 -----------------------------------------
@@ -73,8 +74,9 @@ on the hold amplifier, and the peaking made the ``settle`` bench ring for 24 to 
 Fix: lead-lag Miller compensation (0.75 pF on the nfet output gate, 0.25 pF on the pfet one, 1.1 kohm nulling
 resistor), source-degenerated first-stage sinks, and a wider input pair with its wells on vdd, since at ff_hot the
 pair tied to its tail had been at the edge of triode. The loop through C_H is now 57.4 deg or more with the switch
-closed, the amplifier's noise share is 149 uV at tt, and settling is 10.5 to 17.4 ns. The block takes 1.48 mA
-against 1.4 mA in the plan. Its DC gain is still about 30 dB, which the headroom at 1.7 V does not let cascodes
+closed, its transistors give 127 uV of the output noise at tt (per-device breakdown of the ``noise`` bench's
+.noise run), and settling is 10.5 to 17.4 ns. The block takes about 1.48 mA at tt (operating point) against 1.4 mA
+in the plan. Its DC gain is still about 30 dB, which the headroom at 1.7 V does not let cascodes
 raise.
 
 The test buffer lagged the core in long holds
@@ -121,8 +123,10 @@ more than that at every corner. The attempts so far, all with N = 1.5:
      - 263 uV
      - 305 uV (ff_hot)
 
-Raising C_H to 6.5 pF took 6% off the noise but left 0.8 ns of settling margin at ss_hot (19.2 ns), so C_H stays at
-5.5 pF. At tt the transconductor gives 216 uV (the S sinks 83 uV a side, A's input pair 69, the Sigma sinks 67,
-G_mfb 50, G_mff 48, the Sigma CM sinks 45), the hold amplifier 149 uV, and the resistors and 50 ohm sources about
-120 uV. Halving the transconductor's part needs about four times the current in its sinks and pairs, which the power
+The 6.5 pF attempt ran at tt, ss_hot and ff_hot only. It took 6% off the noise but left 0.8 ns of settling margin
+at ss_hot (19.2 ns), so C_H stays at 5.5 pF. A per-device breakdown of the ``noise`` bench's .noise run at tt, on
+the circuit of the CI run, gives the transconductor's transistors 215 uV (the S sinks 80 uV a side, A's input pair
+67, the Sigma sinks 65, G_mfb 48, G_mff 47, the Sigma CM sinks 44) and the hold amplifier's transistors 127 uV.
+The rest of the 276 uV track figure, about 116 uV, is the resistors and the 50 ohm sources, which that breakdown
+does not split. Halving the transconductor's part needs about four times the current in its sinks and pairs, which the power
 row does not allow, so the row stays open.

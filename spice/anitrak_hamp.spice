@@ -27,7 +27,7 @@ XMFPp ap vpf bp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 
 
 * output stage, side p
 XMNp outp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ lvt keeps its gate low, so the input pair stays saturated at ff_hot
-XMPp outp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5 $ sources 1 mA peak at 1.15 V and 1.7 V supply
+XMPp outp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5 $ sized to source 1 mA peak at 1.15 V from a 1.7 V supply
 XRZap ap zap vss sky130_fd_pr__res_high_po w=1.41 l=3.35 $ zero near the crossover, its lead offsets the lag of the track loop with the switch closed
 XCCap zap outp sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21 $ 750 fF Miller cap
 XRZbp bp zbp vss sky130_fd_pr__res_high_po w=1.41 l=3.35 $ zero near the crossover, its lead offsets the lag of the track loop with the switch closed
@@ -44,7 +44,7 @@ XMFPn an vpf bn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 
 
 * output stage, side n
 XMNn outn an vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ lvt keeps its gate low, so the input pair stays saturated at ff_hot
-XMPn outn bn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5 $ sources 1 mA peak at 1.15 V and 1.7 V supply
+XMPn outn bn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5 $ sized to source 1 mA peak at 1.15 V from a 1.7 V supply
 XRZan an zan vss sky130_fd_pr__res_high_po w=1.41 l=3.35 $ zero near the crossover, its lead offsets the lag of the track loop with the switch closed
 XCCan zan outn sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21 $ 750 fF Miller cap
 XRZbn bn zbn vss sky130_fd_pr__res_high_po w=1.41 l=3.35 $ zero near the crossover, its lead offsets the lag of the track loop with the switch closed
