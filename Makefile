@@ -4,9 +4,14 @@ SIGNOFF ?= signoff
 # Icarus 13 to match the vvp runtime that ngspice loads; Debian's 12 in /usr/bin is refused
 IVERILOG ?= /usr/local/bin/iverilog
 CONFIG := signoff/anitrak.toml
+# every configuration in signoff/, the whole circuit first, then each drawn block alone
+CONFIGS := $(CONFIG) $(sort $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)))
 SIM_BENCHES := function sfdr noise settle power
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BLOCKS := anitrak_hcap anitrak_rnet anitrak_switch
 
-.PHONY: all seq sim test check corners clean
+.PHONY: all seq layout layout-png sim test check corners clean
 
 all: seq
 
@@ -17,6 +22,21 @@ build/seq/anitrak_seq.vvp: rtl/anitrak_seq.sv
 
 seq: build/seq/anitrak_seq.vvp
 
+# drawn blocks: each script runs in build/layout and writes CELL.mag and CELL.gds there
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 \
+	  || { cat $*.log; exit 1; }
+	test -s $@ || { cat build/layout/$*.log; echo "$* wrote no GDS"; exit 1; }
+
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+
+# the committed pictures of the drawn blocks
+layout/%.png: build/layout/%.gds layout/plot.py
+	$(PYTHON_KLAYOUT) layout/plot.py $< $@ 800
+
+layout-png: $(LAYOUT_BLOCKS:%=layout/%.png)
+
 # whole track-and-hold at typical
 sim: seq
 	$(SIGNOFF) sim $(CONFIG) $(SIM_BENCHES) --corner tt --samples 0
@@ -25,10 +45,12 @@ sim: seq
 check:
 	$(PYTHON) -m pytest -q tests
 
-test: seq check
-	$(SIGNOFF) run $(CONFIG)
-	@echo "== signoff/pending"
-	@cat signoff/pending
+# A configuration that fails does not stop the others, but fails the target at the end.
+test: seq layout check
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

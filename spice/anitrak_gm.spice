@@ -7,6 +7,9 @@ XMb1 pb ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.
 XMb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ one tail finger, so the tails mirror it by finger count
 XMb3 nbh pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 20 uA into the high-overdrive nfet reference
 XMb4 nbh nbh vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.4 V overdrive keeps the sink noise low
+XMb5 nbs pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 20 uA into the degenerated S sink reference
+XMb6 nbs nbs dbs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1/20 of XMsp
+XRb6 dbs vss vss sky130_fd_pr__res_high_po w=0.35 l=24 $ 20 times XRsp, same 0.44 V drop
 
 * error amplifier A
 XMap ya ssp ta vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.35 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 $ gm near 6 mS at 0.3 mA, gm R about 2.7
@@ -22,8 +25,10 @@ XMat ta ib vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd
 XMtf tfb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=40 ad=43.5 as=45.67 pd=311.6 ps=327.2 $ 0.8 mA tail, 40 fingers of XMb2, covers the S current through a 25 ns hold
 XMfp sp yb tfb tfb sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ two units, the S+ device takes the S- side of A, drain on S with no cascode
 XMfn sn ya tfb tfb sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ as XMfp
-XMsp sp nbh vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ half the feedback tail in 16 fingers of XMb4, high overdrive for noise
-XMsn sn nbh vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ as XMsp
+XMsp sp nbs dsp vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=20 ad=23.2 as=25.52 pd=171.6 ps=188.8 $ half the feedback tail, 20 times XMb6
+XMsn sn nbs dsn vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=20 ad=23.2 as=25.52 pd=171.6 ps=188.8 $ as XMsp
+XRsp dsp vss vss sky130_fd_pr__res_high_po w=5.73 l=18.2 $ 1.1 kohm, 0.44 V of the 0.9 V at S, quieter than the bare sink
+XRsn dsn vss vss sky130_fd_pr__res_high_po w=5.73 l=18.2 $ as XRsp
 
 * feedforward pair G_mff, three units a side
 XMtz tff pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=450 l=1 nf=60 ad=65.25 as=67.42 pd=467.4 ps=483 $ 1.2 mA tail, 60 fingers, sets the slew current

@@ -12,10 +12,4 @@ XRfp1 outn rfp vss sky130_fd_pr__res_high_po w=5.73 l=2.6 $ equal to the input r
 XRfp2 rfp sp vss sky130_fd_pr__res_high_po w=5.73 l=2.6 $ as XRfp1
 XRfn1 outp rfn vss sky130_fd_pr__res_high_po w=5.73 l=2.6 $ as XRfp1
 XRfn2 rfn sn vss sky130_fd_pr__res_high_po w=5.73 l=2.6 $ as XRfp1
-
-* wire load
-Cw_rip rip vss 5f $ wire
-Cw_rin rin vss 5f $ wire
-Cw_rfp rfp vss 5f $ wire
-Cw_rfn rfn vss 5f $ wire
 .ends

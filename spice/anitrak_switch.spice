@@ -2,8 +2,8 @@
 .subckt anitrak_switch vdd vss zp zn xp xn trk hld vref
 
 * track switches
-XMsp zp trk xp vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ under 30 mV drop at the 0.5 mA slew current at ss_cold
-XMsn zn trk xn vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ as XMsp
+XMsp zp trk xp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ under 30 mV drop at the 0.5 mA slew current at ss_hot, the worst corner
+XMsn zn trk xn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ as XMsp
 
 * hold steering and dummy load
 XMdp zp hld dp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ carries the same current, its drop only shifts the dummy
@@ -13,8 +13,4 @@ XRcp dp vref vss sky130_fd_pr__res_high_po w=0.35 l=55 $ 50 kohm holds the dummy
 XRcn dn vref vss sky130_fd_pr__res_high_po w=0.35 l=55 $ as XRcp
 XMcp vdd dp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ 5.4 pF gate cap, replica of C_H on the Sigma CM loop
 XMcn vdd dn vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ as XMcp
-
-* wire load
-Cw_dp dp vss 10f $ wire
-Cw_dn dn vss 10f $ wire
 .ends
