@@ -9,9 +9,9 @@ CONFIGS := $(CONFIG) $(sort $(filter-out $(CONFIG) %.limits.toml,$(wildcard sign
 SIM_BENCHES := function sfdr noise settle power
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_BLOCKS := anitrak_hcap anitrak_rnet anitrak_switch
+LAYOUT_BLOCKS := anitrak_hcap anitrak_rnet anitrak_switch anitrak_gm
 
-.PHONY: all seq layout layout-png sim test check corners clean
+.PHONY: all seq layout layout-png sim test check crossed clean
 
 all: seq
 
@@ -51,6 +51,10 @@ test: seq layout check
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# crossed corners of the operating ranges, outside CI
+crossed: seq layout
+	$(SIGNOFF) run corners/anitrak_crossed.toml
 
 clean:
 	rm -rf build

@@ -10,6 +10,8 @@ import numpy as np
 from . import MeasureError, loop, noise, settling, spectrum, waveform
 
 READ_BEFORE_TRACK = 1e-9
+# Noise below this is printed apart, because above the track loop's crossing the hold amplifier dominates.
+LOW_BAND = 200e6
 
 
 def _folder():
@@ -92,6 +94,7 @@ def cmd_settle(args):
 def cmd_noise(args):
     data = waveform.read_wrdata(args.file, ["density"])
     track = noise.integrated_rms(data["x"], data["density"], args.fmax)
+    track_low = noise.integrated_rms(data["x"], data["density"], LOW_BAND)
     cap = waveform.read_wrdata(args.cap_file, ["current"], min_rows=1)
     frequency, current = cap["x"][0], cap["current"][0]
     if not frequency > 0:
@@ -99,6 +102,8 @@ def cmd_noise(args):
     capacitance = current / (2 * np.pi * frequency * args.cap_volts)
     celsius = args.temp if args.temp is not None else float(os.environ.get("SIGNOFF_TEMP", "nan"))
     hold = noise.ktc_differential(capacitance, celsius)
+    print(f"density_10m_nv = {1e9 * noise.density_at(data['x'], data['density'], 10e6):.3f}")
+    print(f"track_200m_uv = {1e6 * track_low:.3f}")
     print(f"track_uv = {1e6 * track:.3f}")
     print(f"ch_pf = {1e12 * capacitance:.4f}")
     print(f"ktc_uv = {1e6 * hold:.3f}")

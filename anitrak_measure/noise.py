@@ -17,8 +17,20 @@ def integrated_rms(frequency, density, f_max):
         raise MeasureError("the noise spectrum has a negative or missing density, or frequencies out of order")
     if frequency[-1] < f_max * (1 - 1e-9):
         raise MeasureError(f"the spectrum ends at {frequency[-1]:.4g} Hz, short of {f_max:.4g} Hz")
-    keep = frequency <= f_max * (1 + 1e-9)
-    return float(np.sqrt(trapezoid(density[keep] ** 2, frequency[keep])))
+    inside = frequency < f_max * (1 - 1e-9)
+    frequency_in = np.append(frequency[inside], f_max)
+    density_in = np.append(density[inside], np.interp(f_max, frequency, density))
+    return float(np.sqrt(trapezoid(density_in ** 2, frequency_in)))
+
+
+def density_at(frequency, density, f_point):
+    """Noise density at f_point, interpolated on a log frequency axis."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.size < 2 or frequency.size != density.size or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the noise spectrum needs two or more points in frequency order")
+    if not frequency[0] <= f_point <= frequency[-1]:
+        raise MeasureError(f"{f_point:.4g} Hz lies outside the spectrum")
+    return float(np.interp(np.log(f_point), np.log(frequency), density))
 
 
 def ktc_differential(capacitance, celsius):

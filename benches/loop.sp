@@ -24,10 +24,15 @@ vhn bxn bxsn dc 0 ac 0
 ihp 0 bxsp dc 0 ac 0
 ihn bxsn 0 dc 0 ac 0
 
-* X floats in hold, so its DC level comes from 1 Gohm, which at 1 kHz is 1/30000 of C_H
-vxdc xdc 0 dc 0.5
+* X floats in hold, so its DC level comes from 1 Gohm to its own output and 1 Gohm to 0.1 V,
+* which puts X at 0.5 V and closes the hold amplifier's loop at DC. Without the resistor to the
+* output its differential output had no DC feedback and sat at a rail at some corners. At 1 kHz
+* the pair is 1/17000 of C_H's admittance.
+vxdc xdc 0 dc 0.1
 rxdp bxp xdc 1g
 rxdn bxn xdc 1g
+rxfp bxp outp 1g
+rxfn bxn outn 1g
 
 .control
 * track loop

@@ -22,7 +22,7 @@ xdut vdd 0 inp inn outp outn clk seq_freeze seq_tst ibias vcm padp padn anitrak
 
 .control
 save v(seq_freeze) v(padp) v(padn) v(outp) v(outn)
-tran 50p 17.4u 0 200p
+tran 50p 13.2u 0 200p
 wrdata testmode.txt v(seq_freeze) v(padp,padn) v(outp,outn)
 .endc
 .end

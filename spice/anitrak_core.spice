@@ -5,9 +5,9 @@
 * Every feedback loop is broken here into a driving and a sensing net, which
 * anitrak joins; the stability benches open one pair at a time.
 
-Xbias vdd vss ibias vref ibgm ibha ibtp ibtn anitrak_bias
+Xbias vdd vss ibias vref vcas ibgm ibha ibtp ibtn anitrak_bias
 Xrnet inp inn rfp rfn sp sn vss anitrak_rnet
-Xgm vdd vss sp sn ssp ssn zp zn vref ibgm czo czi anitrak_gm
+Xgm vdd vss sp sn ssp ssn zp zn vref vcas ibgm czo czi anitrak_gm
 Xsw vdd vss zp zn xp xn trk hld vref anitrak_switch
 Xhcap xp xn outp outn anitrak_hcap
 Xhamp vdd vss xsp xsn outp outn vcm ibha cho chi anitrak_hamp
@@ -32,6 +32,7 @@ Cw_mn mn vss 20f $ wire
 Cw_padp padp vss 40f $ wire
 Cw_padn padn vss 40f $ wire
 Cw_vref vref vss 30f $ wire
+Cw_vcas vcas vss 20f $ wire
 Cw_ibgm ibgm vss 20f $ wire
 Cw_ibha ibha vss 20f $ wire
 Cw_ibtp ibtp vss 30f $ wire

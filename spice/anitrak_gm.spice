@@ -1,5 +1,5 @@
 * anitrak_gm
-.subckt anitrak_gm vdd vss sp sn ssp ssn zp zn vref ib czo czi
+.subckt anitrak_gm vdd vss sp sn ssp ssn zp zn vref vcas ib czo czi
 
 * bias references
 XMb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 20 uA in, 0.2 V overdrive for the low-headroom sinks
@@ -34,8 +34,8 @@ XRsn dsn vss vss sky130_fd_pr__res_high_po w=5.73 l=18.2 $ as XRsp
 XMtz tff pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=450 l=1 nf=60 ad=65.25 as=67.42 pd=467.4 ps=483 $ 1.2 mA tail, 60 fingers, sets the slew current
 XMzp azp yb tff tff sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=15 ad=16.24 as=20.88 pd=116.1 ps=149.2 $ three units, N = 1.5 against XMfp
 XMzn azn ya tff tff sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=15 ad=16.24 as=20.88 pd=116.1 ps=149.2 $ as XMzp
-XMczp zp vref azp azp sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=30 ad=34.8 as=37.12 pd=248.7 ps=265.3 $ low Vsg puts the pair drain near S, so both pairs see one Vsd
-XMczn zn vref azn azn sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=30 ad=34.8 as=37.12 pd=248.7 ps=265.3 $ as XMczp
+XMczp zp vcas azp azp sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=30 ad=34.8 as=37.12 pd=248.7 ps=265.3 $ gate at 0.3 V puts the pair drain near S, so both pairs see one Vsd
+XMczn zn vcas azn azn sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=30 ad=34.8 as=37.12 pd=248.7 ps=265.3 $ as XMczp
 XMkp zp nbh vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ fixed 0.4 mA of the 0.6 mA half tail
 XMkn zn nbh vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ as XMkp
 XMqp zp czi vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ CM-controlled 0.2 mA, enough range for the tail spread
@@ -49,18 +49,4 @@ XMw2 czo vref tz1 tz1 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.4
 XMw3 vss zn tz2 tz2 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ senses Sigma- against vref
 XMw4 czo vref tz2 tz2 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ as XMw1
 XMwd czo czo vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 40 uA, XMqp mirrors 5 times, up to 0.4 mA
-
-* wire load
-Cw_pb pb vss 20f $ wire
-Cw_nbh nbh vss 20f $ wire
-Cw_ib ib vss 15f $ wire
-Cw_ya ya vss 10f $ wire
-Cw_yb yb vss 10f $ wire
-Cw_ta ta vss 10f $ wire
-Cw_tfb tfb vss 15f $ wire
-Cw_tff tff vss 20f $ wire
-Cw_azp azp vss 8f $ wire
-Cw_azn azn vss 8f $ wire
-Cw_tz1 tz1 vss 3f $ wire
-Cw_tz2 tz2 vss 3f $ wire
 .ends

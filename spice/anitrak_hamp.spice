@@ -13,8 +13,8 @@ XRD dgr vss vss sky130_fd_pr__res_high_po w=1.41 l=85.47 $ 27.5 times XRG
 XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=325 l=1 nf=65 ad=47.85 as=47.85 pd=349.1 ps=349.1 $ 650 uA tail
 * Wells are tied to vdd, not to tail. The body effect raises the tail, which keeps
 * the pair saturated at ff_hot.
-XM1 an xp tail vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=32 ad=46.4 as=47.85 pd=329.3 ps=339.6 $ wide and short for gm at low gate area
-XM2 ap xn tail vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=32 ad=46.4 as=47.85 pd=329.3 ps=339.6 $ matches M1
+XM1 an xp tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ wide and short for gm at low gate area
+XM2 ap xn tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ matches M1
 
 * stage one load, side p
 XMSp ap vbn dgp vss sky130_fd_pr__nfet_01v8 w=55 l=1 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ fixed 275 uA of the sink
@@ -28,9 +28,9 @@ XMFPp ap vpf bp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 
 * output stage, side p
 XMNp outp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ lvt keeps its gate low, so the input pair stays saturated at ff_hot
 XMPp outp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5 $ sized to source 1 mA peak at 1.15 V from a 1.7 V supply
-XRZap ap zap vss sky130_fd_pr__res_high_po w=1.41 l=2.2 $ zero near the crossover, its lead offsets the lag of the track loop with the switch closed
+XRZap ap zap vss sky130_fd_pr__res_high_po w=1.41 l=3.35 $ zero near the crossover, its lead offsets the lag of the track loop with the switch closed
 XCCap zap outp sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21 $ 750 fF Miller cap
-XRZbp bp zbp vss sky130_fd_pr__res_high_po w=1.41 l=2.2 $ zero near the crossover, its lead offsets the lag of the track loop with the switch closed
+XRZbp bp zbp vss sky130_fd_pr__res_high_po w=1.41 l=3.35 $ zero near the crossover, its lead offsets the lag of the track loop with the switch closed
 XCCbp zbp outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF Miller cap
 
 * stage one load, side n
@@ -45,9 +45,9 @@ XMFPn an vpf bn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 
 * output stage, side n
 XMNn outn an vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ lvt keeps its gate low, so the input pair stays saturated at ff_hot
 XMPn outn bn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5 $ sized to source 1 mA peak at 1.15 V from a 1.7 V supply
-XRZan an zan vss sky130_fd_pr__res_high_po w=1.41 l=2.2 $ zero near the crossover, its lead offsets the lag of the track loop with the switch closed
+XRZan an zan vss sky130_fd_pr__res_high_po w=1.41 l=3.35 $ zero near the crossover, its lead offsets the lag of the track loop with the switch closed
 XCCan zan outn sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21 $ 750 fF Miller cap
-XRZbn bn zbn vss sky130_fd_pr__res_high_po w=1.41 l=2.2 $ zero near the crossover, its lead offsets the lag of the track loop with the switch closed
+XRZbn bn zbn vss sky130_fd_pr__res_high_po w=1.41 l=3.35 $ zero near the crossover, its lead offsets the lag of the track loop with the switch closed
 XCCbn zbn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF Miller cap
 
 * CM load of stage one

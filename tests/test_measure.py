@@ -87,6 +87,20 @@ def test_white_noise_integrates_to_density_times_root_bandwidth():
     assert noise.integrated_rms(f, np.full(f.size, 10e-9), 1e9) == pytest.approx(10e-9 * np.sqrt(1e9 - 1e3), rel=1e-6)
 
 
+def test_density_at_reads_a_sloped_spectrum_between_points():
+    f = np.logspace(3, 9, 61)
+    density = 1e-6 / np.sqrt(f)
+    assert noise.density_at(f, density, 2e6) == pytest.approx(1e-6 / np.sqrt(2e6), rel=1e-2)
+    assert noise.density_at(f, density, 1e7) == pytest.approx(1e-6 / np.sqrt(1e7), rel=1e-9)
+
+
+@pytest.mark.parametrize("f_point", [10.0, 2e9])
+def test_density_at_refuses_points_outside_the_spectrum(f_point):
+    f = np.logspace(3, 9, 61)
+    with pytest.raises(MeasureError):
+        noise.density_at(f, np.full(f.size, 1e-9), f_point)
+
+
 def test_noise_stops_at_fmax():
     f = np.linspace(0, 2e9, 2001)
     assert noise.integrated_rms(f, np.full(f.size, 1e-9), 1e9) == pytest.approx(1e-9 * np.sqrt(1e9), rel=1e-6)
@@ -320,3 +334,16 @@ def test_command_line_settle(tmp_path, capsys):
     assert main(["settle", str(tmp_path / "settle.txt"), "--start", "200.1e-9", "--final-from", "300e-9", "--final-to", "400e-9"]) == 0
     printed = capsys.readouterr().out
     assert f"settle_ns = {tau * np.log(2000) * 1e9:.2f}" in printed
+
+
+def test_command_line_noise_prints_both_bands_and_the_density(tmp_path, capsys):
+    f = np.logspace(3, 9, 121)
+    write_columns(tmp_path / "noise.txt", f, [np.full(f.size, 10e-9)])
+    capacitance = 5.5e-12
+    write_columns(tmp_path / "cap.txt", np.array([1e6]), [np.array([2 * np.pi * 1e6 * capacitance])])
+    assert main(["noise", str(tmp_path / "noise.txt"), "--cap-file", str(tmp_path / "cap.txt"), "--temp", "27"]) == 0
+    printed = capsys.readouterr().out
+    assert "density_10m_nv = 10.000" in printed
+    assert f"track_200m_uv = {1e6 * 10e-9 * np.sqrt(200e6 - 1e3):.3f}" in printed
+    assert f"track_uv = {1e6 * 10e-9 * np.sqrt(1e9 - 1e3):.3f}" in printed
+    assert "ch_pf = 5.5000" in printed
