@@ -10,6 +10,7 @@ SIM_BENCHES := function sfdr noise settle power
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BLOCKS := anitrak_hcap anitrak_rnet anitrak_switch anitrak_gm
+MERGED_BLOCKS := anitrak_gm anitrak_switch
 
 .PHONY: all seq layout layout-png sim test check crossed clean
 
@@ -29,7 +30,17 @@ build/layout/%.gds: layout/%.tcl
 	  || { cat $*.log; exit 1; }
 	test -s $@ || { cat build/layout/$*.log; echo "$* wrote no GDS"; exit 1; }
 
-layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds) $(MERGED_BLOCKS:%=build/extracted/%.spice)
+
+# Magic's netlist with each finger a device made every whole-circuit run about five times slower, so the
+# whole-circuit benches take this one, whose parallel fingers are merged back into the schematic's form.
+# Magic's own merge was not used, because it sums the junction areas of some devices and not of others.
+build/extracted/%.spice: build/layout/%.gds layout/extract.tcl layout/merge_fingers.py
+	mkdir -p build/extracted
+	cd build/extracted && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > $*.log 2>&1 \
+	  || { cat $*.log; exit 1; }
+	test -s build/extracted/$*.raw.spice || { cat build/extracted/$*.log; echo "$* extracted no netlist"; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.raw.spice $@
 
 # the committed pictures of the drawn blocks
 layout/%.png: build/layout/%.gds layout/plot.py

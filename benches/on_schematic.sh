@@ -5,11 +5,20 @@ deck=$1
 here=$(cd "$(dirname "$deck")" && pwd)
 name=$(basename "$deck")
 
-# header and cells from signoff, project includes made absolute
+# Once a block is drawn, $SIGNOFF_NETLIST carries its extracted netlist, so each cell that it
+# defines is taken from its schematic in spice/ instead.
+root=$(cd "$here/.." && pwd)
+cells=$(awk 'tolower($1) == ".subckt" {print $2}' "$SIGNOFF_NETLIST")
+[ -n "$cells" ] || { echo "no subcircuit in $SIGNOFF_NETLIST"; exit 1; }
+
+# header from signoff, schematic cells, project includes made absolute
 {
   echo "* ${name%.sp} on the schematic netlists"
   echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
+  for cell in $cells; do
+    [ -f "$root/spice/$cell.spice" ] || { echo "no schematic for $cell" >&2; exit 1; }
+    echo ".include $root/spice/$cell.spice"
+  done
   tail -n +2 "$deck" | sed -E "s|^\.include +([^/ ][^ ]*)|.include $here/\1|"
 } > "$SIGNOFF_DIR/$name"
 

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had no part in it, and a second review of the plan added
-two cases later. Each row gives the failing case, its severity, what the design does about it, and the run that
-covers it with its figure. Figures are from the CI run of commit d8c6dd6 named under Results in the README, on schematic netlists
-with junction areas and estimated wire loads, worst over the five corners unless a corner is named.
+two cases later. Rows 1 to 19 come from those reviews. Rows 20 to 27 are cases that the drawn blocks' own benches,
+the crossed corners and the review of the first cut found afterwards. Each row gives the failing case, its
+severity, what the design does about it, and the run that covers it with its figure. Rows 1 to 19 quote the CI run
+of commit d8c6dd6, on schematic netlists with junction areas and estimated wire loads, worst over the five corners
+unless a corner is named. Rows 20 to 27 name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +40,7 @@ with junction areas and estimated wire loads, worst over the five corners unless
    * - 5
      - Noise margin was about 3%, not 13%.
      - high
-     - Not fixed. C_H, the tails and the hold amplifier were tried (doc/failures.rst), and the row stays open.
+     - Not fixed. C_H, the tails and the hold amplifier were tried, then three attempts against a measured budget (doc/noise.rst, doc/failures.rst). The row stays open.
      - ``noise``: 245 to 326 uV against 200 uV. Open in signoff/pending.
    * - 6
      - The hold amplifier's 1.3 mA was its floor.
@@ -110,3 +112,43 @@ with junction areas and estimated wire loads, worst over the five corners unless
      - medium
      - Does not apply: the G_mfb and G_mff tails come from the fixed 20 uA reference, not from a resistor-tracking bias.
      - ``settle`` at ss_cold: 10.5 ns.
+   * - 20
+     - The block list names a folded-cascode current-summing output, and no fold is left in the circuit.
+     - low
+     - The currents sum at S and Sigma without a fold. At S, R_in, R_fb, the G_mfb drain and a degenerated nfet sink meet. G_mff drives Sigma through a pfet cascode straight above its nfet sinks. A fold would need sinks of twice the slew current (row 1), and A became a plain pair with diode and cross-coupled loads after its first CMFB oscillated (doc/failures.rst).
+     - Netlist read: anitrak_gm. ``settle`` and ``power`` as for row 1.
+   * - 21
+     - The track switch dropped 36.4 mV at ss_hot against the 30 mV that keeps the G_mff cascode saturated. It had been sized at ss_cold.
+     - medium
+     - Track switches widened from 30 to 40 um.
+     - ``signoff/anitrak_switch.toml``, row switch_drop: 27.0 mV at ss_hot on the drawn switch.
+   * - 22
+     - G_mff's cascode put its source at vref plus a Vsg, 1.18 V at ss_cold, so the G_mff pair had 0.24 V and N fell to 1.18 (1.41 at tt).
+     - high
+     - The cascode gates take a 0.3 V tap of the reference divider (vcas) in anitrak_bias, filtered by 1.7 pF.
+     - ``signoff/anitrak_gm.toml``, row n_ratio: 1.41 to 1.47 on the drawn transconductor.
+   * - 23
+     - Crossed corners (process against supply and temperature, passives against transistors) were not run.
+     - medium
+     - ``make crossed`` runs the short benches at eight crossings with rows of the project's own. It found the hold amplifier change of the third noise attempt short of margin (45.1 deg), which was taken back.
+     - ``corners/anitrak_crossed.toml``, results in the README.
+   * - 24
+     - The loop bench gave the hold amplifier no differential DC feedback in hold, so its output could sit at a rail and the loop read no gain (seen at ss_cold and fs_hot).
+     - medium
+     - X takes its DC level through 1 Gohm to its own output and 1 Gohm to 0.1 V, which closes the loop at DC and leaves X at 0.5 V.
+     - ``loop``: hold-mode figures at every corner.
+   * - 25
+     - After a clipped hold the output kicks 111 mV the wrong way at the track edge (ss_hot).
+     - low
+     - Explained, not mended: Sigma sits 0.49 V differential from X in hold, through the steering switches and the dummy, and shares that charge with X when the switch closes. The step still settles within the row.
+     - ``settle`` at ss_hot: 16.3 ns extracted.
+   * - 26
+     - X's common mode is 0.42 V at ss_hot and 0.56 V at ff_hot in track, not the 0.5 V of the plan, and dips to 0.32 V during a step.
+     - low
+     - Explained: it follows vref (5/18 of the supply) less a systematic offset of the Sigma CMFB. A wider CM range only moved every corner up.
+     - ``settle`` prints X's common mode at every corner.
+   * - 27
+     - The test-mode bench took 9.1 minutes a corner, the longest in CI.
+     - low
+     - Three long holds instead of four (zero input, then the tone near -0.5 V and +0.4 V), 13.2 us in place of 17.4 us.
+     - ``testmode``: 0.35 mV at tt on the schematic, times in the README.

@@ -1,0 +1,18 @@
+# Capacitance-only extraction of CELL (from the environment), one device a finger, for merge_fingers.py
+set cell $env(CELL)
+gds read ../layout/$cell.gds
+load $cell
+select top cell
+expand
+
+extract do local
+extract no resistance
+extract do aliases
+extract all
+
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o $cell.raw.spice
+quit -noprompt
