@@ -12,19 +12,19 @@ XMb6 nbs nbs dbs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 XRb6 dbs vss vss sky130_fd_pr__res_high_po w=0.35 l=24 $ 20 times XRsp, same 0.44 V drop
 
 * error amplifier A
-XMap ya ssp ta vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.35 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 $ gm near 6 mS at 0.3 mA, gm R about 2.7
-XMan yb ssn ta vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.35 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 $ as XMap
+XMap ya ssp ta vss sky130_fd_pr__nfet_01v8 w=150 l=0.35 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 $ regular vt, whose threshold matches 0.6 times as well as the lvt device at this area
+XMan yb ssn ta vss sky130_fd_pr__nfet_01v8 w=150 l=0.35 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 $ as XMap
 XMdp ya ya vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=5 ad=4.64 as=9.28 pd=33.16 ps=66.32 $ diode load, regular vt puts y near vdd less 1.15 V, so the tail stack tracks, short for y headroom at ss_cold
 XMdn yb yb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=5 ad=4.64 as=9.28 pd=33.16 ps=66.32 $ as XMdp
 XMxp ya yb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ cross-coupled, 0.8 of the diode, raises the differential gain to about 15
 XMxn yb ya vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ as XMxp
-XMat ta ib vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328 $ 0.6 mA tail, 5 um fingers as XMb0
+XMat ta ib vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.2 $ 0.64 mA tail, 5 um fingers as XMb0
 
 
 * feedback pair G_mfb, two units a side
 XMtf tfb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=40 ad=43.5 as=45.67 pd=311.6 ps=327.2 $ 0.8 mA tail, 40 fingers of XMb2, covers the S current through a 25 ns hold
-XMfp sp yb tfb tfb sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ two units, the S+ device takes the S- side of A, drain on S with no cascode
-XMfn sn ya tfb tfb sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ as XMfp
+XMfp sp yb tfb tfb sky130_fd_pr__pfet_01v8_lvt w=80 l=0.55 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 0.55 um for matching, two units, the S+ device takes the S- side of A, drain on S with no cascode
+XMfn sn ya tfb tfb sky130_fd_pr__pfet_01v8_lvt w=80 l=0.55 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ as XMfp
 XMsp sp nbs dsp vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=20 ad=23.2 as=25.52 pd=171.6 ps=188.8 $ half the feedback tail, 20 times XMb6
 XMsn sn nbs dsn vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=20 ad=23.2 as=25.52 pd=171.6 ps=188.8 $ as XMsp
 XRsp dsp vss vss sky130_fd_pr__res_high_po w=5.73 l=18.2 $ 1.1 kohm, 0.44 V of the 0.9 V at S, quieter than the bare sink
@@ -32,8 +32,8 @@ XRsn dsn vss vss sky130_fd_pr__res_high_po w=5.73 l=18.2 $ as XRsp
 
 * feedforward pair G_mff, three units a side
 XMtz tff pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=450 l=1 nf=60 ad=65.25 as=67.42 pd=467.4 ps=483 $ 1.2 mA tail, 60 fingers, sets the slew current
-XMzp azp yb tff tff sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=15 ad=16.24 as=20.88 pd=116.1 ps=149.2 $ three units, N = 1.5 against XMfp
-XMzn azn ya tff tff sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=15 ad=16.24 as=20.88 pd=116.1 ps=149.2 $ as XMzp
+XMzp azp yb tff tff sky130_fd_pr__pfet_01v8_lvt w=120 l=0.55 nf=15 ad=16.24 as=20.88 pd=116.1 ps=149.2 $ three units, N = 1.5 against XMfp
+XMzn azn ya tff tff sky130_fd_pr__pfet_01v8_lvt w=120 l=0.55 nf=15 ad=16.24 as=20.88 pd=116.1 ps=149.2 $ as XMzp
 XMczp zp vcas azp azp sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=30 ad=34.8 as=37.12 pd=248.7 ps=265.3 $ gate at 0.3 V puts the pair drain near S, so both pairs see one Vsd
 XMczn zn vcas azn azn sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=30 ad=34.8 as=37.12 pd=248.7 ps=265.3 $ as XMczp
 XMkp zp nbh vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ fixed 0.4 mA of the 0.6 mA half tail
