@@ -49,7 +49,7 @@ layout/%.png: build/layout/%.gds layout/plot.py
 layout-png: $(LAYOUT_BLOCKS:%=layout/%.png)
 
 # whole track-and-hold at typical
-sim: seq
+sim: seq layout
 	$(SIGNOFF) sim $(CONFIG) $(SIM_BENCHES) --corner tt --samples 0
 
 # measurement tests, then the whole sign-off over every corner

@@ -2,11 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had no part in it, and a second review of the plan added
-two cases later. Rows 1 to 19 come from those reviews. Rows 20 to 27 are cases that the drawn blocks' own benches,
+two cases later. Rows 1 to 19 come from those reviews. Rows 20 to 29 are cases that the drawn blocks' own benches,
 the crossed corners and the review of the first cut found afterwards. Each row gives the failing case, its
 severity, what the design does about it, and the run that covers it with its figure. Rows 1 to 19 quote the CI run
 of commit d8c6dd6, on schematic netlists with junction areas and estimated wire loads, worst over the five corners
-unless a corner is named. Rows 20 to 27 name their own runs.
+unless a corner is named. Rows 20 to 29 name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,13 @@ unless a corner is named. Rows 20 to 27 name their own runs.
      - low
      - Three long holds instead of four (zero input, then the tone near -0.5 V and +0.4 V), 13.2 us in place of 17.4 us.
      - ``testmode``: 0.35 mV at tt on the schematic, times in the README.
+   * - 28
+     - The offset row had been met by a favourable draw. Its per-device budget is 4.7 mV, from the pfet_01v8_lvt pairs G_mfb and G_mff and A's lvt input pair.
+     - high
+     - A's pair regular-vt at the same size, G_mfb and G_mff 0.55 um long, A's tail 0.64 mA. Larger devices on S or y were tried and cost the local loop too much.
+     - ``offset``: 3.29 mV with the fixed seed, budget 4.18 mV (doc/failures.rst). ``loop`` at ff_hot: 51.3 deg.
+   * - 29
+     - The extracted transconductor had one device per finger and made the whole-circuit benches five times slower.
+     - medium
+     - ``make layout`` extracts the transconductor and the switch again with their parallel fingers merged (layout/merge_fingers.py, with tests), and the whole-circuit benches take that netlist.
+     - ``loop`` at tt: 62.4 deg merged against 62.8 deg per finger. CI time in the README.

@@ -207,3 +207,46 @@ the slew of a full step it dips to 0.32 V at ss_hot while the Sigma sinks leave 
 design-time runs). Moving 0.1 mA of each Sigma sink under CM control only shifted every corner up by about 40 mV
 (0.46 V at ss_hot, 0.60 V at ff_hot), so it was not kept. The rows that depend on the level (settling, SFDR,
 the held-value error and every loop) are met at ss_hot and ff_hot with it as it is.
+
+The G_mff pair had no headroom at ss_cold
+-----------------------------------------
+
+The feedforward ratio N came out at 1.18 at ss_cold and 1.41 at tt, against 1.5, on the drawn transconductor's own
+bench (``signoff run signoff/anitrak_gm.toml``, row n_ratio). The G_mff cascodes had their gates on vref, so their
+sources sat at vref plus a Vsg (1.18 V at ss_cold) while the tail node sat at 1.41 V. The G_mff pair kept 0.24 V
+and ran near triode, so it delivered less current than its three units against G_mfb's two. Fix: the cascode gates
+take vcas, a 0.3 V tap of the divider in anitrak_bias (three units above ground), filtered by 1.7 pF. N is now 1.41
+to 1.47 over the corners, and the cascodes' own mismatch no longer reaches the output (0.06 mV of offset per
+device). Because the loop is now as fast as N = 1.5 makes it, the noise at tt rose by about 4 uV.
+
+The extracted transconductor was five times slower to simulate
+---------------------------------------------------------------
+
+Magic writes one device per finger, so the extracted transconductor had 444 MOSFETs in place of 38, and every
+whole-circuit bench ran about five times longer (``startup`` 820 s a corner at the crossed corners). Magic's own
+``ext2spice merge aggressive`` was tried first and gave wrong junction areas: some merged lines carried the sum of
+their fingers' areas and were then multiplied again by M, which put hundreds of um2 of junction on S and Sigma and
+cost 5 deg of track-loop margin at tt. ``layout/merge_fingers.py`` now merges Magic's per-finger netlist into one
+device per set of parallel fingers, with the summed width, nf and each node's summed junction area, which is the
+schematic's own form and keeps the kit's mismatch scaling. It gave 62.4 deg and 262.0 uV at tt where the per-finger
+netlist gave 62.8 deg and 263.2 uV, in a sixth of the time.
+
+Offset over the limit once the draws changed
+--------------------------------------------
+
+With the transconductor changes above, the ``offset`` bench gave a sigma of 4.52 mV with the fixed seed (4.68 and
+4.31 mV with ``--seed 1`` and ``--seed 2``). The commit of the last landing gives 3.74, 4.43 and 3.27 mV for the same
+three draws, so its 3.74 mV had been a favourable draw. A per-device budget (a DC run in track with a 1 mV source in
+each gate, times each device's sigma of Vt from the kit's mismatch coefficients) showed the same 4.7 mV for both
+versions of the transconductor, split as G_mfb 2.7 mV, G_mff 2.5 mV, A's input pair 2.1 mV and A's loads 2.0 mV
+(each pair together). The pfet_01v8_lvt pairs carry the kit's largest coefficient (10.9 mV um), and the kit draws
+mismatch per instance in netlist order, so adding a device moves every later draw.
+
+Making A's pair four times larger brought the sigma to 3.74 mV but cut the local loop from 68 to 46 deg at tt,
+because the gates load S. Fix: A's pair is now regular-vt nfet_01v8 of the same size (its coefficient is 0.61 of the
+lvt one), G_mfb and G_mff are 0.55 um long instead of 0.5 um, and A's tail is 0.64 mA instead of 0.6 mA to win back
+some of the local loop's speed. Larger loads for A were tried too and left 49.4 deg in the track loop at ff_hot
+extracted, so they were not kept. The bench now gives 3.29 mV with the fixed seed on the extracted core, and the
+budget gives 4.18 mV, so another draw can still exceed 4 mV. The change cost margin elsewhere: the track loop at
+ff_hot has 51.3 deg and settling at ss_hot takes 19.1 ns (design-time runs of the drawn core, commit 8322f4a), and
+the noise at tt rose to 268.8 uV.

@@ -24,8 +24,8 @@ give 156 MHz.
 The split
 ---------
 
-The figures below come from the ``noise`` bench's deck at commit 1bf0fb7 (third attempt below), run on the
-schematic with ``signoff sim signoff/anitrak.toml noise --corner CORNER --schematic`` and then by hand with the
+The figures below come from the ``noise`` bench's deck at commit 1bf0fb7 (the third attempt below, whose hold
+amplifier change was later taken back), run on the schematic with ``signoff sim signoff/anitrak.toml noise --corner CORNER --schematic`` and then by hand with the
 same deck changed to ``noise v(outp,outn) vip dec 20 1k 200meg 1`` and ``dec 20 200meg 1g 1`` (per-device
 summaries, ``print all`` on the summary plot), and once over 9.9 to 10.1 MHz for the densities. The devices were
 summed into groups. ngspice's per-device summaries carry one common scale factor against its own total, so each
@@ -165,6 +165,13 @@ N = 1.5:
      - 265.9 uV
      - 314.5 uV
      - yes
+
+So the design keeps attempt 2. Two later fixes for other rows moved the noise again: the G_mff cascode bias that
+restores N = 1.5 at every corner (doc/failures.rst), which widens the loop, and the regular-vt error amplifier pair
+that brings the offset under its row, whose lower gm adds noise at S. With the core drawn and extracted, commit
+8322f4a gives 268.8 uV at tt (14.1 nV/rtHz at 10 MHz, 181 uV up to 200 MHz) and 318.7 uV at ff_hot (design-time runs
+of the ``noise`` bench). The same two-band split of commit 8322f4a on the schematic at tt gives 184 uV from the
+transconductor, 161 uV from the hold amplifier, 118 uV from the resistors and sources and 12 uV from the switch.
 
 The CI run prints ``noise.track_200m_uv`` (the track noise up to 200 MHz) and ``noise.density_10m_nv`` beside
 the row's figure, so the split between the low and the high band shows in every run.
