@@ -246,7 +246,9 @@ Making A's pair four times larger brought the sigma to 3.74 mV but cut the local
 because the gates load S. Fix: A's pair is now regular-vt nfet_01v8 of the same size (its coefficient is 0.61 of the
 lvt one), G_mfb and G_mff are 0.55 um long instead of 0.5 um, and A's tail is 0.64 mA instead of 0.6 mA to win back
 some of the local loop's speed. Larger loads for A were tried too and left 49.4 deg in the track loop at ff_hot
-extracted, so they were not kept. The bench now gives 3.29 mV with the fixed seed on the extracted core, and the
-budget gives 4.18 mV, so another draw can still exceed 4 mV. The change cost margin elsewhere: the track loop at
+extracted, so they were not kept. The bench now gives 3.29 mV with the fixed seed on the extracted core (CI of commit
+26d09ca), but 4.07 mV with the same seed on the schematic and 4.01 mV with ``--seed 2`` on the extracted core, and
+the budget gives 4.18 mV. So the row is met by the fixed draw only, and it stays on the pending list as
+offset_margin until the G_mfb and G_mff pairs can grow without slowing the local loop. The change cost margin elsewhere: the track loop at
 ff_hot has 51.3 deg and settling at ss_hot takes 19.1 ns (design-time runs of the drawn core, commit 8322f4a), and
 the noise at tt rose to 268.8 uV.
