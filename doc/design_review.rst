@@ -121,12 +121,12 @@ unless a corner is named. Rows 20 to 29 name their own runs.
      - The track switch dropped 36.4 mV at ss_hot against the 30 mV that keeps the G_mff cascode saturated. It had been sized at ss_cold.
      - medium
      - Track switches widened from 30 to 40 um.
-     - ``signoff/anitrak_switch.toml``, row switch_drop: 27.0 mV at ss_hot on the drawn switch.
+     - ``signoff/anitrak_switch.toml``, row switch_drop: 27.0 mV at ss_hot on the drawn switch (CI of commit 26d09ca).
    * - 22
      - G_mff's cascode put its source at vref plus a Vsg, 1.18 V at ss_cold, so the G_mff pair had 0.24 V and N fell to 1.18 (1.41 at tt).
      - high
      - The cascode gates take a 0.3 V tap of the reference divider (vcas) in anitrak_bias, filtered by 1.7 pF.
-     - ``signoff/anitrak_gm.toml``, row n_ratio: 1.41 to 1.47 on the drawn transconductor.
+     - ``signoff/anitrak_gm.toml``, row n_ratio: 1.43 to 1.47 on the drawn transconductor (CI of commit 26d09ca).
    * - 23
      - Crossed corners (process against supply and temperature, passives against transistors) were not run.
      - medium
@@ -141,7 +141,7 @@ unless a corner is named. Rows 20 to 29 name their own runs.
      - After a clipped hold the output kicks 111 mV the wrong way at the track edge (ss_hot).
      - low
      - Explained, not mended: Sigma sits 0.49 V differential from X in hold, through the steering switches and the dummy, and shares that charge with X when the switch closes. The step still settles within the row.
-     - ``settle`` at ss_hot: 16.3 ns extracted.
+     - ``settle`` at ss_hot: 19.1 ns extracted (CI of commit 26d09ca).
    * - 26
      - X's common mode is 0.42 V at ss_hot and 0.56 V at ff_hot in track, not the 0.5 V of the plan, and dips to 0.32 V during a step.
      - low
@@ -151,12 +151,12 @@ unless a corner is named. Rows 20 to 29 name their own runs.
      - The test-mode bench took 9.1 minutes a corner, the longest in CI.
      - low
      - Three long holds instead of four (zero input, then the tone near -0.5 V and +0.4 V), 13.2 us in place of 17.4 us.
-     - ``testmode``: 0.35 mV at tt on the schematic, times in the README.
+     - ``testmode``: 1.54 mV worst (ss_cold, CI of commit 26d09ca), times in the README.
    * - 28
      - The offset row had been met by a favourable draw. Its per-device budget is 4.7 mV, from the pfet_01v8_lvt pairs G_mfb and G_mff and A's lvt input pair.
      - high
      - A's pair regular-vt at the same size, G_mfb and G_mff 0.55 um long, A's tail 0.64 mA. Larger devices on S or y were tried and cost the local loop too much.
-     - ``offset``: 3.29 mV with the fixed seed, budget 4.18 mV (doc/failures.rst). ``loop`` at ff_hot: 51.3 deg.
+     - ``offset``: 3.29 mV with the fixed seed in CI of commit 26d09ca, 4.01 mV with a second seed, budget 4.18 mV (doc/failures.rst, pending row offset_margin). ``loop`` at ff_hot: 51.3 deg.
    * - 29
      - The extracted transconductor had one device per finger and made the whole-circuit benches five times slower.
      - medium

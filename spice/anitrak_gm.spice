@@ -9,7 +9,7 @@ XMb3 nbh pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=1
 XMb4 nbh nbh vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.4 V overdrive keeps the sink noise low
 XMb5 nbs pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 20 uA into the degenerated S sink reference
 XMb6 nbs nbs dbs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1/20 of XMsp
-XRb6 dbs vss vss sky130_fd_pr__res_high_po w=0.35 l=24 $ 20 times XRsp, same 0.44 V drop
+XRb6 dbs vss vss sky130_fd_pr__res_high_po w=0.35 l=24 $ 20 times XRsp, 0.49 V against the sinks' 0.48 V at tt
 
 * error amplifier A
 XMap ya ssp ta vss sky130_fd_pr__nfet_01v8 w=150 l=0.35 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 $ regular vt, whose threshold matches 0.6 times as well as the lvt device at this area
@@ -27,7 +27,7 @@ XMfp sp yb tfb tfb sky130_fd_pr__pfet_01v8_lvt w=80 l=0.55 nf=10 ad=11.6 as=13.9
 XMfn sn ya tfb tfb sky130_fd_pr__pfet_01v8_lvt w=80 l=0.55 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ as XMfp
 XMsp sp nbs dsp vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=20 ad=23.2 as=25.52 pd=171.6 ps=188.8 $ half the feedback tail, 20 times XMb6
 XMsn sn nbs dsn vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=20 ad=23.2 as=25.52 pd=171.6 ps=188.8 $ as XMsp
-XRsp dsp vss vss sky130_fd_pr__res_high_po w=5.73 l=18.2 $ 1.1 kohm, 0.44 V of the 0.9 V at S, quieter than the bare sink
+XRsp dsp vss vss sky130_fd_pr__res_high_po w=5.73 l=18.2 $ about 1.2 kohm, 0.48 V of the 0.88 V at S at tt, quieter than the bare sink
 XRsn dsn vss vss sky130_fd_pr__res_high_po w=5.73 l=18.2 $ as XRsp
 
 * feedforward pair G_mff, three units a side

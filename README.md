@@ -13,7 +13,9 @@ twice the slew current, which the 8 mW power row does not allow.
 
 The core (anitrak_rnet, anitrak_gm, anitrak_switch and anitrak_hcap) is drawn in Magic from the kit's generated
 devices by one short Tcl script per block under `layout/`: common-centroid hold capacitors with a ring of dummies,
-interdigitated resistors with dummies at the ends, and common-centroid pairs in the transconductor. Every
+interdigitated resistors with dummies at the ends, and in the transconductor an A B B A input pair, G_mfb
+common-centroid within one row with G_mff (whose three units a side sit half a unit off centre), and tails by
+finger count. Every
 whole-circuit row is judged with those four blocks extracted (capacitance only), and each drawn block also has a
 configuration of its own with DRC, LVS and one row on the block alone.
 
@@ -157,4 +159,4 @@ which `make test` prints. The project writes no checks of its own for what `sign
 | `signoff/` | the locked limits, the whole circuit's configuration, one configuration per drawn block, the pending list |
 | `corners/` | the crossed corners, a configuration of the project's own that CI does not run |
 | `tests/` | tests of the measurement code and the finger merge, and the planted faults |
-| `doc/` | design review table, failure notes and the noise budget |
+| `doc/` | design review table, failure notes, and the noise and power budgets |
