@@ -32,8 +32,8 @@ configuration of its own with DRC, LVS and one row on the block alone.
 
 ## Results
 
-The extracted column comes from the CI run of commit 26d09ca (`.ci/run` on a clean clone with an empty HOME,
-8 cores, 1884 s), in which the four drawn blocks are extracted (capacitance only) and the bias, hold amplifier,
+The extracted column comes from the CI run of commit f23c5fc (`.ci/run` on a clean clone with an empty HOME,
+8 cores, 1464 s; the run of commit 26d09ca gave the same figures), in which the four drawn blocks are extracted (capacitance only) and the bias, hold amplifier,
 clock generator, test mux and test buffers are schematics with junction areas and estimated wire loads. The
 schematic column is a design-time run of the same commit with every block on its schematic
 (`signoff sim signoff/anitrak.toml ... --schematic`), except the locked row on the schematic netlists, which CI
@@ -65,7 +65,8 @@ unless a row says otherwise.
 The verdict of that run was SIGNOFF OPEN: every failed item stands in `signoff/pending`. The noise row misses
 after three attempts on a measured budget (`doc/noise.rst`), and the model, sequencer and flow rows come with the
 next step. The offset row gave 3.29 mV with the fixed seed in CI and 4.01 mV with a second draw
-(`signoff sim signoff/anitrak.toml offset --samples 30 --seed 2 --corner tt`, core extracted, same commit). Its
+(`signoff sim signoff/anitrak.toml offset --samples 30 --seed 2 --corner tt`, core extracted, commit 26d09ca,
+whose circuit equals that of f23c5fc). Its
 per-device budget is 4.18 mV, and the schematic with the fixed seed gives 4.07 mV, so the row is met only by the
 fixed draw on the extracted core, and the aim of 3.4 mV is not reached (`doc/failures.rst`, and the row
 offset_margin in `signoff/pending`).
@@ -118,18 +119,18 @@ in `signoff/pending` with the noise row.
 
 | Bench | Runs | Longest run | CPU time |
 |---|---|---|---|
-| sfdr (5 corners and 10 mismatch samples) | 15 | 6.8 min | 96 min |
-| testmode | 5 | 8.3 min | 38 min |
-| sfdr_high | 5 | 6.7 min | 29 min |
-| function, startup | 5 each | 3.3 min | 15 and 13 min |
-| offset | 30 | 0.5 min | 13 min |
-| settle | 5 | 0.6 min | 3 min |
-| power, noise, loop, loop_schematic, local, cmfb, buffer | 1 to 5 each | 0.9 min | under 1 min each |
+| sfdr (5 corners and 10 mismatch samples) | 15 | 5.2 min | 70 min |
+| testmode | 5 | 7.1 min | 34 min |
+| sfdr_high | 5 | 5.0 min | 20 min |
+| function, startup | 5 each | 2.9 min | 13 and 8 min |
+| offset | 30 | 0.3 min | 7 min |
+| settle | 5 | 0.5 min | 2 min |
+| power, noise, loop, loop_schematic, local, cmfb, buffer | 1 to 5 each | 0.5 min | under 1 min each |
 
-The whole of `.ci/run` took 1884 s on 8 cores, 84 s over the 30 minutes that CI aims at. The test-mode bench now
-takes three long holds in place of four (13.2 us in place of 17.4 us), and the whole-circuit benches simulate the
-transconductor and the switch with their fingers merged, without which a run of the extracted core took five times
-as long.
+The whole of `.ci/run` took 1464 s on 8 cores in the run of commit f23c5fc, within the 30 minutes that CI aims at
+(the earlier run of commit 26d09ca took 1884 s). The test-mode bench now takes three long holds in place of four
+(13.2 us in place of 17.4 us), and the whole-circuit benches simulate the transconductor and the switch with their
+fingers merged, without which a run of the extracted core took five times as long.
 
 ## Set-up and use
 
