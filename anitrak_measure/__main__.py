@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, loop, noise, settling, spectrum, waveform
+from . import MeasureError, loop, model_params, noise, settling, spectrum, waveform
 
 READ_BEFORE_TRACK = 1e-9
 # Noise below this is printed apart, because above the track loop's crossing the hold amplifier dominates.
@@ -139,6 +139,85 @@ def cmd_pad(args):
     print(f"pad_err_mv = {1e3 * abs(waveform.worst(rest - offset)):.4f}")
 
 
+def noise_total(folder, noise_file="noise.txt", cap_file="cap.txt", fmax=1e9, celsius=None):
+    """(track, kT/C, total) rms of the noise bench's files, in V."""
+    data = waveform.read_wrdata(str(folder / noise_file), ["density"])
+    track = noise.integrated_rms(data["x"], data["density"], fmax)
+    cap = waveform.read_wrdata(str(folder / cap_file), ["current"], min_rows=1)
+    frequency, current = cap["x"][0], cap["current"][0]
+    if not frequency > 0:
+        raise MeasureError("the capacitance file has no frequency")
+    if celsius is None:
+        celsius = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    hold = noise.ktc_differential(current / (2 * np.pi * frequency), celsius)
+    return track, hold, noise.total(track, hold)
+
+
+def cmd_model_params(args):
+    folder = _folder()
+    vdd = _vdd(args)
+    dc = waveform.read_wrdata(str(folder / "dc.txt"), ["vin", "out"])
+    params = model_params.static_transfer(dc["vin"], dc["out"])
+    hold = waveform.read_wrdata(str(folder / "hold.txt"), ["clk", "vin", "out"])
+    params.update(model_params.hold_deck(hold["x"], hold["clk"], hold["vin"], hold["out"], vdd,
+                                         params["gain"], params["offset_v"]))
+    step = waveform.read_wrdata(str(folder / "settle.txt"), ["out", "xcm"])
+    params["slew_v_per_ns"] = model_params.slew_rate(step["x"], step["out"], args.step_start)
+    pad = waveform.read_wrdata(str(folder / "pad.txt"), ["out", "pad"])
+    params.update(model_params.pad_deck(pad["x"], pad["out"], pad["pad"], args.pad_step, args.pad_settled))
+    params["noise_v"] = noise_total(folder, celsius=args.temp)[2]
+
+    # figures of the runs that are not parameters go to the log only
+    shown = {name: value for name, value in params.items()
+             if not name.startswith(("feedthrough_4", "feedthrough_9", "hold_fit", "ramp_fit"))}
+    with open(folder / args.out, "w") as file:
+        for name, value in shown.items():
+            file.write(f"{name} = {value:.9g}\n")
+    for name, value in params.items():
+        print(f"{name} = {value:.6g}")
+
+
+def cmd_model_tone(args):
+    """Plusargs that give the model the transistors' tone and clock."""
+    vdd = _vdd(args)
+    data = waveform.read_wrdata(args.file, ["clk", "vin", "out"])
+    t = data["x"]
+    omega = 2 * np.pi * args.frequency
+    basis = np.column_stack([np.sin(omega * t), np.cos(omega * t), np.ones_like(t)])
+    fit, *_ = np.linalg.lstsq(basis, data["vin"], rcond=None)
+    amplitude, phase = np.hypot(fit[0], fit[1]), np.arctan2(fit[1], fit[0])
+    falls = waveform.crossings(t, data["clk"], vdd / 2, rising=False)
+    if falls.size < 2:
+        raise MeasureError("the clock has fewer than two sampling edges")
+    print(f"+frequency_mhz={args.frequency / 1e6:.9g} +amplitude_v={amplitude:.9g} +phase_rad={phase:.9g} "
+          f"+first_fall_ns={1e9 * falls[0]:.6f} +periods={falls.size}")
+
+
+def cmd_model_sfdr(args):
+    vdd = _vdd(args)
+    data = waveform.read_wrdata(args.file, ["clk", "vin", "out"])
+    _, held = held_values(data["x"], data["clk"], data["out"], vdd, args.skip)
+    model = np.loadtxt(args.model_file, ndmin=2)
+    if model.shape[1] != 2:
+        raise MeasureError(f"{args.model_file} must hold two columns, time and held value")
+    model_held = model[args.skip:, 1]
+    for name, record in (("transistors", held), ("model", model_held)):
+        if record.size < args.count:
+            raise MeasureError(f"the {name} give {record.size} held values, {args.count} needed")
+    transistors, spur_t = spectrum.sfdr(held[:args.count], args.cycles)
+    modelled, spur_m = spectrum.sfdr(model_held[:args.count], args.cycles)
+    print(f"sfdr_transistors_dbc = {transistors:.3f}")
+    print(f"sfdr_model_dbc = {modelled:.3f}")
+    if args.noisy:
+        noisy = np.loadtxt(args.noisy, ndmin=2)
+        if noisy.shape[1] != 2 or noisy.shape[0] < args.skip + args.count:
+            raise MeasureError(f"{args.noisy} must hold {args.skip + args.count} rows of time and held value")
+        print(f"sfdr_model_noise_dbc = {spectrum.sfdr(noisy[args.skip:args.skip + args.count, 1], args.cycles)[0]:.3f}")
+    print(f"spur_bin_transistors = {spur_t}")
+    print(f"spur_bin_model = {spur_m}")
+    print(f"sfdr_err_db = {abs(modelled - transistors):.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="anitrak_measure")
     parser.add_argument("--vdd", type=float, help="supply, for the logic threshold (default SIGNOFF_VDD)")
@@ -183,11 +262,36 @@ def main(argv=None):
     sub.add_argument("--read-after", type=float, default=1e-6)
     sub.set_defaults(run=cmd_pad)
 
+    sub = commands.add_parser("model-params", help="the model's parameters from the model bench's runs")
+    sub.add_argument("--out", default="model_params.txt")
+    sub.add_argument("--step-start", type=float, default=200.1e-9, help="track edge of the settling step")
+    sub.add_argument("--pad-step", type=float, default=300e-9)
+    sub.add_argument("--pad-settled", type=float, default=700e-9)
+    sub.add_argument("--temp", type=float)
+    sub.set_defaults(run=cmd_model_params)
+
+    sub = commands.add_parser("model-tone", help="plusargs for the model from a transistor tone run")
+    sub.add_argument("file")
+    sub.add_argument("--frequency", type=float, default=4.84375e6)
+    sub.set_defaults(run=cmd_model_tone)
+
+    sub = commands.add_parser("model-sfdr", help="SFDR of the transistors and of the model, same tone")
+    sub.add_argument("file")
+    sub.add_argument("model_file")
+    sub.add_argument("--noisy", help="held values of the model with its noise, printed apart")
+    sub.add_argument("--cycles", type=int, required=True)
+    sub.add_argument("--count", type=int, default=128)
+    sub.add_argument("--skip", type=int, default=0)
+    sub.set_defaults(run=cmd_model_sfdr)
+
     args = parser.parse_args(argv)
     if getattr(args, "file", None) and not os.path.isabs(args.file):
         args.file = str(_folder() / args.file)
     if getattr(args, "files", None):
         args.files = [path if os.path.isabs(path) else str(_folder() / path) for path in args.files]
+    for name in ("model_file", "noisy"):
+        if getattr(args, name, None) and not os.path.isabs(getattr(args, name)):
+            setattr(args, name, str(_folder() / getattr(args, name)))
     if getattr(args, "cap_file", None) and not os.path.isabs(args.cap_file):
         args.cap_file = str(_folder() / args.cap_file)
     try:

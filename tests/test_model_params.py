@@ -1,0 +1,168 @@
+"""Short tests of the model's parameter extraction: known answers, both orders of a worst case, bad input."""
+
+import numpy as np
+import pytest
+
+from anitrak_measure import MeasureError, model_params
+from anitrak_measure.__main__ import main
+
+
+# static transfer
+
+def test_static_transfer_known_polynomial():
+    vin = np.linspace(-0.6, 0.6, 61)
+    gain, offset, a2, a3 = 0.998, 1.5e-3, -2e-3, 4e-3
+    vout = offset + gain * (vin + a2 * vin**2 + a3 * vin**3)
+    fit = model_params.static_transfer(vin, vout)
+    assert fit["gain"] == pytest.approx(gain, rel=1e-9)
+    assert fit["offset_v"] == pytest.approx(offset, rel=1e-6)
+    assert fit["a2_per_v"] == pytest.approx(a2, rel=1e-6)
+    assert fit["a3_per_v2"] == pytest.approx(a3, rel=1e-6)
+
+
+def test_static_transfer_refuses_an_inverted_or_short_sweep():
+    vin = np.linspace(-0.6, 0.6, 61)
+    with pytest.raises(MeasureError):
+        model_params.static_transfer(vin, -vin)
+    with pytest.raises(MeasureError):
+        model_params.static_transfer(vin[:5], vin[:5])
+
+
+# slew rate
+
+def slewing_step(t, start, rate, final):
+    """A step that slews at rate (V/s) to final, then stays."""
+    return np.clip((t - start) * rate, None, final) * (t >= start)
+
+
+def test_slew_rate_of_a_known_ramp():
+    t = np.linspace(0, 50e-9, 5001)
+    out = slewing_step(t, 10e-9, 0.2e9, 1.0)
+    assert model_params.slew_rate(t, out, 10e-9) == pytest.approx(0.2, rel=0.01)
+
+
+def test_slew_rate_takes_the_faster_edge_in_either_order():
+    t = np.linspace(0, 100e-9, 10001)
+    rise = slewing_step(t, 10e-9, 0.1e9, 1.0)
+    fall = slewing_step(t, 50e-9, 0.3e9, 1.0)
+    assert model_params.slew_rate(t, rise - fall, 5e-9) == pytest.approx(0.3, rel=0.01)
+    rise = slewing_step(t, 10e-9, 0.3e9, 1.0)
+    fall = slewing_step(t, 50e-9, 0.1e9, 1.0)
+    assert model_params.slew_rate(t, rise - fall, 5e-9) == pytest.approx(0.3, rel=0.01)
+
+
+# pedestal and lag
+
+def test_pedestal_known_line_with_its_sign():
+    track = np.array([-0.4, 0.0, 0.4, 0.4])
+    held = track + 2e-4 - 1.6e-3 * track
+    fit = model_params.pedestal(track, held)
+    assert fit["pedestal_v"] == pytest.approx(2e-4, rel=1e-6)
+    assert fit["pedestal_gain"] == pytest.approx(-1.6e-3, rel=1e-6)
+
+
+def test_pedestal_needs_spread_levels():
+    with pytest.raises(MeasureError):
+        model_params.pedestal([0.0, 0.01, 0.02], [0.0, 0.01, 0.02])
+
+
+def test_ramp_lag_of_a_first_order_loop():
+    tau, slope = 2e-9, 1e7
+    t = np.linspace(0, 100e-9, 20001)
+    vin = slope * t
+    out = np.zeros_like(t)
+    for i in range(1, t.size):
+        out[i] = out[i - 1] + (vin[i - 1] - out[i - 1]) * (t[i] - t[i - 1]) / tau
+    assert model_params.ramp_lag(t, vin, out, np.array([60e-9, 80e-9]), 1.0, 0.0) == pytest.approx(2.0, rel=0.01)
+
+
+def test_ramp_lag_refuses_a_lead():
+    t = np.linspace(0, 100e-9, 1001)
+    vin = 1e7 * t
+    with pytest.raises(MeasureError):
+        model_params.ramp_lag(t, vin, vin + 0.01, np.array([50e-9]), 1.0, 0.0)
+
+
+def test_missing_sampling_edge_is_an_error():
+    with pytest.raises(MeasureError):
+        model_params.nearest_edges(np.array([25e-9, 75e-9]), [125e-9])
+
+
+# hold error
+
+TRUE_HOLD = (-5e-4, -0.015, 0.40, 0.02, 0.016, 0.06)
+
+
+def hold_data():
+    """Long holds swept by two tones, and ramps in normal holds, from the model's own function."""
+    t = np.linspace(0, 400e-9, 8001)
+    vin = 0.5 * np.sin(2 * np.pi * 4.84375e6 * t) + 0.2 * np.sin(2 * np.pi * 9.84375e6 * t)
+    slope = np.gradient(vin, t) * 1e-9
+    sweep = {"difference": vin, "slope": slope, "error": model_params.hold_error(vin, slope, *TRUE_HOLD)}
+    rate = np.array([5, -5, 10, -10, 20, -20, 30, -30, 10, -10, 30, -30]) * 1e-3
+    flat = np.array([False] * 8 + [True] * 4)
+    start = {"difference_start": rate * 1.0, "slope_start": rate}
+    read = {"difference": rate * np.where(flat, 10.0, 23.0), "slope": np.where(flat, 0.0, rate)}
+    change = (model_params.hold_error(read["difference"], read["slope"], *TRUE_HOLD)
+              - model_params.hold_error(start["difference_start"], start["slope_start"], *TRUE_HOLD))
+    return sweep, {**start, **read, "change": change}
+
+
+def test_hold_error_fit_recovers_known_parameters():
+    sweep, ramps = hold_data()
+    fit = model_params.fit_hold_error(sweep, ramps)
+    for name, value in zip(model_params.HOLD_NAMES, TRUE_HOLD):
+        assert fit[name] == pytest.approx(value, rel=0.02, abs=1e-5), name
+    assert fit["hold_fit_rms_v"] < 1e-6 and fit["ramp_fit_rms_v"] < 1e-6
+
+
+def test_hold_error_is_opposite_to_the_input_beyond_the_knee():
+    beyond = model_params.hold_error(np.array([0.6, -0.6]), np.zeros(2), *TRUE_HOLD)
+    assert beyond[0] < -2e-3 and beyond[1] > 2e-3
+
+
+def test_hold_error_fit_needs_sweeps_both_ways():
+    sweep, ramps = hold_data()
+    one_way = sweep["difference"] > 0
+    with pytest.raises(MeasureError):
+        model_params.fit_hold_error({k: v[one_way] for k, v in sweep.items()}, ramps)
+    short = {k: v[:4] for k, v in ramps.items()}
+    with pytest.raises(MeasureError):
+        model_params.fit_hold_error(sweep, short)
+
+
+def test_tone_ratio():
+    t = np.linspace(0, 4 / 4.84375e6, 4001)
+    vin = 0.5 * np.sin(2 * np.pi * 4.84375e6 * t)
+    out = 5e-3 * np.cos(2 * np.pi * 4.84375e6 * t) + 1e-3
+    assert model_params.tone_ratio_db(t, out, vin, 4.84375e6) == pytest.approx(-40.0, abs=0.01)
+
+
+# test path
+
+def test_pad_deck_first_order_buffer():
+    t = np.linspace(0, 700e-9, 70001)
+    step, tau = 300e-9, 5e-9
+    out = 0.4 * (t >= step)
+    pad = 1e-3 + 0.999 * out * (1 - np.exp(-(t - step) / tau))
+    fit = model_params.pad_deck(t, out, pad, step, 500e-9)
+    assert fit["pad_offset_v"] == pytest.approx(1e-3, rel=1e-6)
+    assert fit["pad_gain"] == pytest.approx(0.999, rel=1e-4)
+    assert fit["pad_tau_ns"] == pytest.approx(5.0, rel=0.02)
+
+
+def test_pad_deck_needs_a_step():
+    t = np.linspace(0, 700e-9, 7001)
+    with pytest.raises(MeasureError):
+        model_params.pad_deck(t, np.zeros_like(t), np.zeros_like(t), 300e-9, 500e-9)
+
+
+# command line
+
+def test_model_sfdr_refuses_a_garbled_model_file(tmp_path, monkeypatch):
+    t = np.arange(0, 2e-6, 1e-10)
+    clk = 1.8 * ((t % 50e-9) < 25e-9)
+    np.savetxt(tmp_path / "sfdr.txt", np.column_stack([t, clk, t, 0 * t, t, 0 * t]))
+    (tmp_path / "model_held.txt").write_text("49.1 0.1 7\n99.1 0.2 7\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["--vdd", "1.8", "model-sfdr", "sfdr.txt", "model_held.txt", "--cycles", "31"]) == 2
