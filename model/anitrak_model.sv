@@ -151,8 +151,8 @@ module anitrak_model (
 
     assign track_command = clk && !freeze;
 
-    // Verilator does not wake a process on track_command, which a continuous assignment drives, so the
-    // edge is taken from the ports themselves.
+    // Under Verilator a process that waits on track_command, which a continuous assignment drives, is
+    // never woken, so the edge is taken from the ports themselves.
     always @(clk or freeze) edge_time = $realtime;
 
     // state
