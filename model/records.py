@@ -45,14 +45,18 @@ def model_parameters(out):
 def transistor_point(out, cycles):
     folder = out / f"sfdr_{cycles}"
     frequency = cycles * SAMPLE_RATE / COUNT
-    data_file = folder / "spec" / "sfdr" / "tt" / "sfdr.txt"
-    if not data_file.exists():
+    def data_file():
+        found = [path for path in folder.glob("spec/sfdr/tt*/sfdr.txt") if "sample" not in path.parent.name]
+        return found[0] if len(found) == 1 else None
+
+    if data_file() is None:
         # the bench's own post counts 31 cycles, so its figure is not used here
         subprocess.run(["signoff", "sim", "signoff/anitrak.toml", "sfdr", "--corner", "tt",
-                        "--at", f"fin={frequency:.9g}", "--out", str(folder)], cwd=ROOT, capture_output=True)
-    if not data_file.exists():
+                        "--samples", "0", "--at", f"fin={frequency:.9g}", "--out", str(folder)],
+                       cwd=ROOT, capture_output=True)
+    if data_file() is None:
         sys.exit(f"the sfdr deck at {frequency / 1e6} MHz wrote no data in {folder}")
-    data = waveform.read_wrdata(str(data_file), ["clk", "out"])
+    data = waveform.read_wrdata(str(data_file()), ["clk", "out"])
     _, held = held_values(data["x"], data["clk"], data["out"], 1.8, SKIP)
     return spectrum.sfdr(held[:COUNT], cycles)[0]
 

@@ -1,0 +1,275 @@
+# anitrak datasheet
+
+anitrak is a differential closed-loop track-and-hold for the IF chain of an FMCW radar receiver, in SKY130. It
+samples at 20 MS/s from a 1.7 to 1.9 V supply between -40 and 125 C, takes 1 Vpp differential at its pins, and
+drives a 1 pF next stage. The input and feedback resistors turn the input and the output into currents at a
+summing node S. A local loop (error amplifier A and feedback pair G_mfb) holds S still, and a replica pair G_mff,
+1.5 times larger, pushes the same current through an nfet switch into a Miller integrator whose integrating
+capacitors are the hold capacitors. In hold the switch steers that current into a dummy load. A production test
+mode, run by the SystemVerilog sequencer `anitrak_seq`, holds every 64th sample for 1.075 us and routes it to a
+pad, so that a slow tester sub-samples a coherent record.
+
+```
+ inp ─50Ω─ R_in+ ─┐                        ┌─ G_mfb ─► S±   (local loop)
+ outn ───── R_fb+ ─┴─ S+ ─┐                 │
+                          ├─ A ─── y± ──────┤
+ inn ─50Ω─ R_in− ─┐       │                 │
+ outp ───── R_fb− ─┴─ S− ─┘                 └─ G_mff (1.5×) ─ Σ± ─┬─ SW (trk) ─ X± ─ hold amp ─ outp/outn (1 pF each)
+                                                                 └─ SD (hld) ─ dummy     C_H from X+ to outp, X− to outn
+ outp/outn ─ test mux (tst) ─ test buffer ×2 ─ padp/padn (15 pF each)
+ clk ─ clkgen (clk AND NOT freeze, phases trk/hld)      anitrak_seq (SystemVerilog): freeze, tst
+```
+
+## Pins
+
+| Pin | Direction | Level |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| inp, inn | analog in | common mode 0.9 V, full scale ±0.5 V differential (1 Vpp) at the pins, about 440 Ω to a virtual ground each |
+| outp, outn | analog out | common mode 0.9 V, each loaded by 1 pF |
+| clk | digital in | 20 MHz, 50% duty, high is track, the falling edge samples |
+| freeze | digital in | from anitrak_seq, changes only while clk is low |
+| tst | digital in | from anitrak_seq, powers the test mux and buffers |
+| ibias | bias in | 20 uA into the pin |
+| vcm | reference in | 0.9 V, high impedance |
+| padp, padn | analog out | test buffer outputs, 15 pF each, pulled to vss while tst is low |
+
+| anitrak_seq pin | Direction | Function |
+|---|---|---|
+| clk | in | the track-and-hold's clock; every flop runs on its falling edge |
+| rst_n | in | asynchronous reset, released through a two-flop synchroniser |
+| test_en | in | the tester's pin, asynchronous, through a two-flop synchroniser |
+| freeze, tst | out | to the track-and-hold |
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| supply | 1.7 to 1.9 V |
+| junction temperature | -40 to 125 C |
+| sampling rate | 20 MS/s |
+| input | 1 Vpp differential at 0.9 V common mode, driven through 50 Ω per side |
+| load | 1 pF per output, 15 pF per pad |
+| bias | 20 uA into ibias, 0.9 V at vcm |
+
+The corners of the rows below are tt (1.8 V, 27 C), ss with high resistors and capacitors at 1.7 V and 125 C
+(ss_hot) or -40 C (ss_cold), and ff with low resistors and capacitors at 1.9 V and -40 C (ff_cold) or 125 C
+(ff_hot).
+
+## Specification rows
+
+Every row of the specification, with its figure at the worst corner. "Extracted" means that the transconductor,
+switch, hold capacitors and resistor network are simulated from their drawn layout (capacitance only) and the rest
+as schematics with junction areas and estimated wire loads. The analog rows come from the CI run of commit
+f23c5fc, whose circuit is the one delivered. The model, sequencer and flow rows come from design-time runs of
+`signoff sim signoff/anitrak.toml BENCH --corner tt` on commits 6282558 (model) and d8b488d (seq, flow).
+
+| Row | Limit | Worst | At | From |
+|---|---|---|---|---|
+| SFDR, 4.84375 MHz, 1 Vpp, 128 held samples | at least 60 dBc | 64.0 dBc | ff_hot | extracted |
+| SFDR, 10 fixed-seed mismatch samples | at least 60 dBc | 64.4 dBc | tt | extracted |
+| SFDR, 9.84375 MHz (stretch, gates nothing) | at least 66 dBc | 49.3 dBc, **unmet** | ff_hot | extracted |
+| Output noise estimate | at most 200 uV | 319 uV, **unmet** | ff_hot | extracted |
+| Settling of a 1 V step to 0.1% | at most 20 ns | 19.1 ns | ss_hot | extracted |
+| Track-loop phase margin | at least 50 deg | 51.3 deg | ff_hot | extracted |
+| Track-loop phase margin | at least 50 deg | 54.0 deg | ff_hot | schematic |
+| Local loop phase margin | at least 50 deg | 61.2 deg | ff_hot | extracted |
+| Worst CMFB phase margin | at least 50 deg | 70.6 deg | ff_cold | extracted |
+| Test buffer phase margin | at least 50 deg | 66.5 deg | ff_hot | extracted |
+| Hold amplifier loop through C_H, track and hold | at least 50 deg | 56.8 deg | ss_cold | extracted |
+| Start-up after a 1 us supply ramp | at most 2 us | 0.08 us | ss_cold | extracted |
+| Offset sigma, 30 fixed-seed samples | at most 4 mV | 3.29 mV (4.07 mV on the schematic) | tt | extracted |
+| Test pad against the core, 1 us into a hold | at most 2 mV | 1.54 mV | ss_cold | extracted |
+| Power, normal mode | at most 8 mW | 7.80 mW | tt | extracted |
+| Held-sample error, 312.5 kHz tone | at most 10 mV | 2.77 mV | ss_hot | extracted |
+| Model SFDR against the transistors' | at most 3 dB | 0.78 dB | tt | model and extracted |
+| Sequencer bench failures, Icarus and Verilator | 0 | 0 and 0 | | logic |
+| Sequencer outputs unknown after reset, Icarus | 0 | 0 | | logic |
+| Sequencer routed, violations | 0 | 0 | | OpenROAD |
+| Sequencer setup and hold slack, slow corner, 5% derate | at least 0 ns | 17.54 and 0.52 ns | ss 100 C 1.60 V | OpenROAD |
+| Sequencer setup and hold slack, fast corner, 5% derate | at least 0 ns | 18.96 and 0.12 ns | ff -40 C 1.95 V | OpenROAD |
+
+Two rows stay open. The noise estimate misses at every corner after three recorded attempts (`doc/noise.rst`);
+the budget there shows that the transconductor and the hold amplifier each need about four times their current,
+which the power row does not allow. The offset row is met by the fixed draw on the extracted core only (4.01 mV
+with a second seed, per-device budget 4.18 mV). The 9.84375 MHz stretch row is printed and gates nothing.
+
+## Track-and-hold parameters
+
+Unless a line says otherwise these come from the model bench at tt with the core extracted (design-time run of
+`signoff sim signoff/anitrak.toml model --corner tt` on commit 6282558), whose block runs are listed under
+"Model" below.
+
+| Parameter | Typical (tt) | Worst or range | Note |
+|---|---|---|---|
+| Acquisition time, 1 V step to 0.1% | 14.8 ns | 19.1 ns (ss_hot, CI) | the track phase is 25 ns |
+| Slew rate, differential output | 0.35 V/ns | | from the same step |
+| Track-loop time constant | 2.08 ns | | lag of the output behind a 10 mV/ns ramp |
+| Sampling instant of the output | 0.97 ns after the clock's falling edge at the pin | | clock buffer and switch |
+| Aperture delay, input to held value | -1.11 ns | | the held value is the input 1.11 ns before the edge, the loop's lag less the switch delay |
+| Pedestal | 8 uV at zero, -0.178% of the level (-0.71 mV at 0.4 V) | | read 1 ns before the next track edge |
+| DC gain, track | 0.9993 | | third-order term 4.6e-4 /V² |
+| Droop over the 1 us test-mode hold, 125 C | | 0.009 uV (ss_hot), -0.002 uV (ff_hot) | differential, no mismatch, zero input, model bench at each corner |
+| Hold-mode feedthrough, full scale, 4.84375 MHz | -51.5 dB | -48.8 dB (ss_hot), -45.8 dB (ff_hot) | output fundamental over input fundamental in a 525 ns hold |
+| Hold-mode feedthrough, full scale, 9.84375 MHz | -50.8 dB | -48.1 dB (ss_hot), -45.4 dB (ff_hot) | as above |
+| Noise density at 10 MHz, track, differential | 14.1 nV/rtHz | | `.noise` |
+| Output noise, estimate | 269 uV | 241 to 319 uV (CI) | track `.noise` to 1 GHz (266 uV) plus the hold capacitors' kT/C (38 uV, C_H 5.77 pF) |
+| SFDR, 4.84375 MHz | 73.8 dBc | 64.0 dBc (ff_hot, CI) | third harmonic |
+| SFDR, 9.84375 MHz | 51.7 dBc (CI) | 49.3 dBc (ff_hot, CI) | third harmonic, stretch row unmet |
+| Power, normal mode, tone at 4.84375 MHz | 7.80 mW (CI) | | test buffers off |
+| Power, test mode | 10.87 mW | | design-time run of `benches/power.sp` with tst held high, commit d8b488d |
+| Start-up after a 1 us supply ramp | | 0.08 us (ss_cold, CI) | held samples within 10 mV |
+
+### Noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figure is an
+estimate: the track-mode output noise from `.noise`, integrated to 1 GHz, plus 2kT/C_H for the hold capacitors.
+The hold amplifier dominates above the track loop's crossing (181 uV of the 266 uV of track noise lies below
+200 MHz). See `doc/noise.rst` for the per-device split.
+
+![Track-mode noise density](plots/noise_density.png)
+
+### Settling
+
+![1 V step](plots/settling.png)
+
+### Linearity against frequency
+
+The held-sample SFDR falls with frequency because in hold the input keeps driving S while the output stands
+still. Once the difference exceeds what the G_mfb tail can carry (0.36 V at tt), S moves and the feedback resistors
+pull on the held output, mostly as a third harmonic. At 9.84375 MHz the difference reaches 0.68 V.
+
+The model, fed a 0.5 V tone, gives these figures at tt (`make records` on commit RECORDS); the
+transistor points are the `sfdr` deck at each frequency, with the core extracted.
+
+| Input (MHz) | Transistors (dBc) | Model, noise off (dBc) | Model with its noise (dBc) |
+|---|---|---|---|
+| 0.47 to 4.22 (7 tones) | | 90.7 to 91.9 | 74.2 |
+| 2.34375 | 81.0 | 90.8 | 74.2 |
+| 4.84375 | 73.8 | 74.6 | 68.8 |
+| 5.47 to 6.72 (3 tones) | | 63.2 to 56.2 | 64.5 to 57.0 |
+| 7.34375 | 53.2 | 54.6 | 54.8 |
+| 7.97 to 9.22 (3 tones) | | 53.5 to 52.0 | 53.3 to 52.0 |
+| 9.84375 | 50.1 | 51.5 | 51.7 |
+
+Where G_mfb runs out of current (from about 4.8 MHz at tt) the model follows the transistors within 1.4 dB. Below
+that the transistors show a third harmonic near -81 dBc that the model does not carry, so there the model's
+quiet SFDR is about 10 dB too good; with its noise, a 128-sample record is limited near 74 dBc anyway.
+
+At the other corners the transistors give 68.3 dBc (ss_hot) and 64.0 dBc (ff_hot) at 4.84375 MHz (model bench,
+commit d8b488d), and 51.7 to 49.3 dBc at 9.84375 MHz (CI of commit f23c5fc).
+
+![SFDR against frequency](plots/sfdr_vs_frequency.png)
+
+![Spectrum, 4.84375 MHz](plots/spectrum_4m84.png)
+
+A 4096-sample record of the model with its noise at 4.8486 MHz (993 cycles) gives 73.95 dBc SFDR and 62.3 dB
+SNR (`make records`, same run), the SNR set by the 269 uV noise estimate.
+
+![Model, long record](plots/long_spectrum.png)
+
+## Test mode
+
+While tst is high the sequencer runs frames of 85 clock periods: 64 samples are taken as usual and freeze is then
+high for 21 periods, so the 64th sample is held for 1.075 us. With the 4.84375 MHz tone, 128 frames give 128
+distinct phases. The tester reads both pads 1 us into each long hold.
+
+| Event | Timing |
+|---|---|
+| frame | 85 periods, 4.25 us |
+| long hold | 21 periods plus the half period before it, 1.075 us |
+| tester read | 1 us after freeze rises |
+| test_en asserted to tst high | 2 falling edges of clk |
+| test_en released to tst low | 2 falling edges |
+| test_en released to freeze low | 3 falling edges at most (150 ns) |
+| rst_n asserted | tst low at once, freeze low at the next falling edge |
+
+The sequencer's self-checking bench (`benches/seq/seq_tb.sv`, around the sequencer and the model) checks the frame
+pattern, that each long hold lasts at least 1 us with the output within 10 mV of its value, that the pad is within
+2 mV of the held output at the read instant once the offset at zero input is removed (0.63 mV at worst), that the
+128 reads form a coherent record of the tone, that normal mode never freezes, and the return to normal mode. It
+gives 0 failures in Icarus and in Verilator, and the reset test in Icarus finds no unknown output in 764 checks
+(design-time run on commit d8b488d).
+
+The sequencer goes through Yosys (`read_slang`) and the stock OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`):
+63 cells on a 50 x 50 um die, routed without violation. The slow corner is the kit's ss view at 100 C and 1.60 V,
+because the kit has no view at 125 C; 1.60 V lies below the 1.7 V supply, and the 17.5 ns of setup slack covers
+the difference.
+
+![Sequencer, routed](../flow/anitrak_seq_routed.png)
+
+## Model
+
+`model/anitrak_model.sv` is a real-number model with real input and outputs (`vin`, `vout`, `vpad`, differential
+volts) and the logic pins clk, freeze and tst. It runs in Icarus and in Verilator on a fixed 20 ps step. In track
+the output follows `gain·(vin + a2·vin² + a3·vin³) + offset` through a first-order loop whose rate is limited to
+the slew rate. The sample is taken one aperture delay after the clock falls, with its pedestal `p0 + p1·vout` and
+Gaussian noise of the noise estimate. In hold the output takes
+
+    e = f·d + f_s·s − sign(d)·g·w·ln(1 + exp((|d| − k)/w)) − g_s·σ((|d| − k)/w)·s
+
+where d is the input less the held value, s the input's slope and σ the logistic function: feedthrough of the
+input and of its slope, and beyond the knee k the excess over the G_mfb tail and its rate. The pad follows the
+output through a first-order buffer with its own slew limit. Parameters are read from a file of `name = value`
+lines (`+anitrak_params=FILE`), and the defaults are the tt values below.
+
+The model bench (`benches/model/run.sh`) runs these blocks at one corner through signoff's header and netlists,
+the core extracted: a DC sweep in track (gain, a2, a3), a deck with long holds, DC levels, a ramp and ramps in
+normal holds (pedestal, loop lag and aperture, droop, feedthrough, the hold error's fit), the settling deck (slew),
+the test path with a step (pad gain, offset, time constant), and the noise deck (noise estimate). It then runs
+the transistors and the model on the same 4.84375 MHz tone. The transistors are silent in a transient, so the
+compared model run has its noise off, and a second run with it is printed apart.
+
+| Parameter | Name | tt | ss_hot | ff_hot |
+|---|---|---|---|---|
+| DC gain | gain | 0.99933 | 0.99813 | 0.99816 |
+| third-order term (1/V²) | a3_per_v2 | 4.6e-4 | 9.7e-4 | 6.5e-4 |
+| loop time constant (ns) | tau_ns | 2.08 | 2.83 | 1.79 |
+| slew rate (V/ns) | slew_v_per_ns | 0.352 | 0.321 | 0.382 |
+| sampling instant after the clock edge (ns) | aperture_ns | 0.97 | 1.29 | 0.97 |
+| pedestal at zero (uV) | pedestal_v | 8.1 | 9.2 | 7.6 |
+| pedestal against level | pedestal_gain | -0.18% | -0.25% | -0.24% |
+| feedthrough, below the knee | feedthrough | -3.2e-4 | -9.2e-4 | -1.8e-3 |
+| feedthrough of the input's slope (ns) | feedthrough_ns | -0.017 | -0.027 | -0.026 |
+| G_mfb knee (V) | clip_knee_v | 0.357 | 0.376 | 0.354 |
+| knee width (V) | clip_width_v | 0.009 | 0.023 | 0.013 |
+| output per volt beyond the knee | clip_gain | 0.0135 | 0.0170 | 0.0179 |
+| rate part beyond the knee (ns) | clip_gain_ns | 0.012 | 0.009 | 0.014 |
+| noise per held sample (uV) | noise_v | 269 | 298 | 319 |
+| pad time constant (ns) | pad_tau_ns | 3.2 | 3.7 | 3.4 |
+| pad slew rate (V/ns) | pad_slew_v_per_ns | 0.071 | 0.065 | 0.078 |
+| fit residual, long holds and ramps (uV rms) | | 103, 242 | 117, 165 | 78, 118 |
+| transistors' SFDR at 4.84375 MHz (dBc) | | 73.8 | 68.3 | 64.0 |
+| model's SFDR, noise off (dBc) | | 74.5 | 73.5 | 73.8 |
+| difference (dB) | sfdr_err_db | 0.78 | 5.18 | 9.84 |
+
+The tt column is the model bench on commit 6282558, the others on d8b488d (`signoff sim signoff/anitrak.toml
+model --corner ss_hot`, and ff_hot); the two commits differ only in a comment of the model. The row compares the
+model at tt only, where it is met. At the hot corners the model is 5 to 10 dB too optimistic: the transistors'
+third harmonic at 4.84375 MHz is larger there than the fitted knee predicts, so the model must not be used to
+judge linearity at those corners (open item `model_corners` in `signoff/pending`).
+
+The hold error's form and fit were chosen with the 4.84375 MHz comparison in view (`doc/failures.rst`), so the
+transistor points at other frequencies in the SFDR plot are the model's check against data that no choice looked
+at. The model leaves out the memory of A's recovery when the input comes back from beyond the knee.
+
+## Layout
+
+The transconductor, switch, hold capacitors and resistor network are drawn (one Magic Tcl script each under
+`layout/`), DRC clean and LVS matched (README).
+
+| Block | Layout | Area |
+|---|---|---|
+| anitrak_hcap | ![hold capacitors](../layout/anitrak_hcap.png) | 23,456 um² |
+| anitrak_rnet | ![resistor network](../layout/anitrak_rnet.png) | 828 um² |
+| anitrak_switch | ![switch](../layout/anitrak_switch.png) | 3,352 um² |
+| anitrak_gm | ![transconductor](../layout/anitrak_gm.png) | 19,474 um² |
+
+## How the plots were made
+
+`make records` runs `model/records.py`: the model bench at tt, the `sfdr` deck at three more frequencies
+(`signoff sim ... sfdr --at fin=...`), the model at 16 tones and on a long record, and it writes
+`doc/plots/sfdr_vs_frequency.png`, `long_spectrum.png`, `spectrum_4m84.png`, `settling.png` and
+`noise_density.png`. The routed sequencer picture is the flow's own final image, reduced with
+`convert final_routing.webp.png -resize 640x -strip -colors 64 PNG8:flow/anitrak_seq_routed.png`, and the layout
+pictures come from `make layout-png`.
