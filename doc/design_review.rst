@@ -162,3 +162,23 @@ unless a corner is named. Rows 20 to 29 name their own runs.
      - medium
      - ``make layout`` extracts the transconductor and the switch again with their parallel fingers merged (layout/merge_fingers.py, with tests), and the whole-circuit benches take that netlist.
      - ``loop`` at tt: 62.4 deg merged against 62.8 deg per finger. CI time in the README.
+   * - 30
+     - The model's hold error is fitted at the corner that it is compared at, and a form chosen with that comparison in view can match it by chance.
+     - medium
+     - The comparison at three more frequencies by transistors (``make records``) and at ss_hot and ff_hot is recorded. The model is within 1.4 dB where G_mfb runs out of current at tt, but 5 to 10 dB too good below the knee and at the hot corners.
+     - ``model`` (model_sfdr, 0.78 dB at tt), ``make records``, pending row model_corners, doc/failures.rst.
+   * - 31
+     - The kit has no sky130_fd_sc_hd view at 125 C, so the sequencer's slow corner cannot be the analog ss_hot corner.
+     - low
+     - The flow times the slow corner with the ss view at 100 C and 1.60 V, below the 1.7 V supply, and the setup slack there is 17.5 ns of a 50 ns period.
+     - ``flow``: 17.54 and 0.52 ns at the slow corner, 18.96 and 0.12 ns at the fast one, no route violation.
+   * - 32
+     - A model that a bench uses without a parameter file runs on its defaults, and a placeholder default (a 60 ns pad) made the sequencer's bench fail the pad check.
+     - medium
+     - The defaults are the model bench's tt figures, copied from its parameter file.
+     - ``seq``: 0 failures in Icarus and Verilator, pad within 0.63 mV at every read.
+   * - 33
+     - The model's edge detection never woke under Verilator, so the two simulators disagreed by 1.1 ns on the sampling instant.
+     - medium
+     - The process waits on clk and freeze, the model's ports.
+     - ``seq`` runs the same bench in both simulators and checks the delay of the coherent record.

@@ -269,3 +269,56 @@ Once blocks had layout keys, signoff handed the ``loop_schematic`` command bench
 figure equalled the ``loop`` bench's (62.8 deg at tt on both). ``benches/on_schematic.sh`` now includes the
 schematic in spice/ for each cell that signoff's netlist defines, and fails if one is missing. It gave 64.3 deg at tt
 against 62.8 deg extracted.
+
+The model's hold error took four forms
+--------------------------------------
+
+The model bench compares the model's held-sample SFDR with the transistors' at tt and 4.84375 MHz, where the
+transistors give 73.8 dBc with the third harmonic on top. That spur comes from the hold: the input keeps driving S,
+and near 0.36 V of difference between the input and the held value G_mfb runs out of tail current, S moves and the
+feedback resistors pull on the held output. At tt the difference reaches 0.37 V at the read instant, right at that
+knee, so the figure hangs on the shape of the knee. Figures are from the model bench at tt (core extracted) on the
+code of each attempt.
+
+1. A feedthrough of the input and of its slope, and beyond a knee a softplus excess with a rate part, fitted to one
+   long hold swept by a 0.7 V triangle at 7 mV/ns both ways: 64.9 dBc with the model's noise, 8.9 dB off. On its
+   way back from beyond the knee the transistor output overshoots, because A recovers from saturation, and fitting
+   that pulled the knee in to 0.36 V with a 25 mV width.
+2. The same form fitted to long holds swept by full-scale tones at 4.84375 and 9.84375 MHz, on the stretches where
+   the input moves away from the held value only: 71.0 dBc with noise. Here the model's own noise (269 uV a
+   sample, the noise estimate) was found to put the largest noise bin near -72 dBc in 128 samples, while the
+   transistors are silent in a transient, so the compared run now has the model's noise off. With it off the
+   model gave 79.7 dBc, 5.9 dB off.
+3. A feedthrough that grows with the square of the held level, fitted to two more long holds about +0.35 and
+   -0.35 V (79.7 became 68.7 dBc, 5.0 dB off), and then to ramps in normal holds (65.6 dBc, 8.1 dB off). That
+   term fitted the ramps best (66 uV rms), but raised the model's third harmonic well above the transistors', so
+   the level dependence is not of that form, and the term was taken out.
+4. Kept: the form of attempt 2, fitted to the long holds and to 34 ramps in normal holds together, with equal
+   weight. The ramps start at the sampling edge and run away from the held value at 3 to 30 mV/ns, at levels 0 and
+   ±0.35 V, some stopping halfway, and are read 1 ns before the track edge as the next stage reads them. The
+   pedestal is now read there too, because 0.02% of it comes after the first 3 ns of hold. Model 74.5 dBc against
+   73.8 dBc, 0.78 dB (commit 6282558).
+
+The form was chosen with this comparison in view, so the other frequencies are the independent check. `make
+records` (commit 7c667b4) gives the model within 1.4 dB of the transistors at 7.34375 and 9.84375 MHz, but 9.8 dB
+too good at 2.34375 MHz, below the knee, where the transistors show a third harmonic near -81 dBc that the model
+does not carry. At ss_hot and ff_hot the model is 5.2 and 9.8 dB too good at 4.84375 MHz (commit d8b488d). These
+stand as the open item model_corners.
+
+The model lost its sampling delay in Verilator
+----------------------------------------------
+
+The sequencer's bench found that the model under Verilator sampled at the clock edge itself, 1.1 ns early, so
+its fitted delay read 1.99 ns against 0.91 ns in Icarus. The model took the edge time in a process that waited on
+``track_command``, a net driven by a continuous assignment, and Verilator never woke that process. The process now
+waits on clk and freeze, and both simulators give 0 failures. A comment that began with the word Verilator was
+read by Verilator as a pragma and stopped the build, and was reworded.
+
+The sequencer's bench failed the pad check with the interface model's defaults
+--------------------------------------------------------------------------------
+
+The first version of the model carried a 60 ns pad time constant as a placeholder. In a 1.075 us hold the held
+output moves by a few mV at the tone's rate once G_mfb runs out of current, and a pad 60 ns behind it missed the
+2 mV check at 68 of 128 reads (4.1 mV worst). The model's defaults are now the model bench's tt figures (3.2 ns),
+and the worst read is 0.63 mV, against 1.54 mV worst on the transistors (``testmode``, ss_cold, CI of commit
+f23c5fc).

@@ -60,11 +60,15 @@ unless a row says otherwise.
 | Power, normal mode | at most 8 mW | 7.79 mW | 7.80 mW | tt only |  | met |
 | Held-sample error, typical | at most 10 mV | 1.61 mV | 1.59 mV | tt |  | met |
 | Held-sample error | at most 10 mV | 2.77 mV | 2.77 mV | ss_hot | 1.39 to 2.77 | met |
-| Model, sequencer and flow rows |  |  |  |  |  | not built, pending |
+| Model SFDR against the transistors', tt | at most 3 dB | not run | 0.78 dB | tt only | | met, see below |
+| Sequencer bench failures, Icarus and Verilator | 0 | | 0 and 0 | logic | | met |
+| Sequencer outputs unknown after reset | 0 | | 0 | logic | | met |
+| Sequencer routed: violations, setup and hold slack (slow, fast, 5% derate) | 0, at least 0 ns | | 0; 17.54 and 0.52 ns; 18.96 and 0.12 ns | sky130_fd_sc_hd | | met |
 
 The verdict of that run was SIGNOFF OPEN: every failed item stands in `signoff/pending`. The noise row misses
-after three attempts on a measured budget (`doc/noise.rst`), and the model, sequencer and flow rows come with the
-next step. The offset row gave 3.29 mV with the fixed seed in CI and 4.01 mV with a second draw
+after three attempts on a measured budget (`doc/noise.rst`). The model, sequencer and flow rows came later, and
+their figures above are design-time runs of `signoff sim signoff/anitrak.toml BENCH --corner tt` on commits
+6282558 (model) and d8b488d (seq, flow), on the same circuit. The offset row gave 3.29 mV with the fixed seed in CI and 4.01 mV with a second draw
 (`signoff sim signoff/anitrak.toml offset --samples 30 --seed 2 --corner tt`, core extracted, commit 26d09ca,
 whose circuit equals that of f23c5fc). Its
 per-device budget is 4.18 mV, and the schematic with the fixed seed gives 4.07 mV, so the row is met only by the
@@ -82,9 +86,18 @@ Each drawn block is also signed off alone in the same CI run:
 
 The capacitor and resistor rows see no mismatch (signoff samples mismatch only where a row asks for it), so they
 guard the drawing: a capacitor unit on the wrong side or a resistor bar of the wrong size moves them by far more.
-The planted layout fault (one hold-capacitor unit wired to the other side) is caught by LVS in
-`signoff/anitrak_hcap.toml`, and the planted circuit fault (the G_mff tail doubled in schematic and layout alike)
-by the power row.
+Four faults are planted, each a patch that signoff applies to a copy (`tests/faults/`):
+
+| Fault | Caught by |
+|---|---|
+| one hold-capacitor unit wired to the other side | LVS in `signoff/anitrak_hcap.toml` |
+| the G_mff tail doubled, in schematic and layout alike | the power row |
+| the transconductor's bias mirror given its neighbour's half-width line, so every tail in anitrak_gm runs at half current | the settling row (25.7 ns at tt) |
+| the sequencer's freeze compared with RUN_PERIODS where RUN_PERIODS - 1 is meant, so the 65th sample is held | the sequencer's bench in Icarus |
+
+The bias-mirror fault moves the model: on a patched copy the model bench extracts a slew rate of 0.18 V/ns
+against 0.35 V/ns, and the transistors' SFDR at 4.84375 MHz falls to 55.4 dBc, which the model follows within
+0.9 dB (design-time run at tt on the tree just before commit 6282558).
 
 | Block | Layout |
 |---|---|
@@ -134,15 +147,17 @@ fingers merged, without which a run of the extracted core took five times as lon
 
 ## Set-up and use
 
-Two commands do everything on a fresh machine of this kind (ngspice 45, Icarus Verilog 13, Magic, Netgen,
-KLayout and the `signoff` command come with the machine; Python packages are installed by `.ci/run` from
+Two commands do everything on a fresh machine of this kind (ngspice 45, Icarus Verilog 13, Verilator 5, Yosys
+with read_slang, OpenROAD with the stock flow scripts in $FLOW_HOME, Magic, Netgen, KLayout and the `signoff`
+command come with the machine; Python packages are installed by `.ci/run` from
 `requirements.txt`):
 
     make sim     # the whole track-and-hold at typical, core drawn: function, SFDR, noise, settling and power
     make test    # what CI runs: layouts, measurement tests, signoff run on every configuration, the open items
 
-Both build the layouts first (`make layout`, a few seconds). `make crossed` runs the crossed corners, and
-`make layout-png` renews the pictures of the drawn blocks.
+Both build the layouts first (`make layout`, a few seconds). `make crossed` runs the crossed corners,
+`make records` runs the model's records and renews the datasheet's plots (about 10 minutes), and `make layout-png`
+renews the pictures of the drawn blocks.
 
 `signoff` is the project's sign-off command and is needed to run either target. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
@@ -152,12 +167,15 @@ which `make test` prints. The project writes no checks of its own for what `sign
 
 | Path | Contents |
 |---|---|
+| `doc/datasheet.md` | the datasheet, with its plots in `doc/plots/` |
+| `model/` | the real-number SystemVerilog model and the script of the records that use it (`make records`) |
+| `flow/` | the sequencer's flow script through Yosys and the stock OpenROAD flow on sky130_fd_sc_hd |
 | `spice/` | one hand-written subcircuit per block, `anitrak_core` (loops brought out in pairs) and the top level `anitrak` |
-| `benches/` | plain ngspice decks of the whole circuit, one per figure, and one deck per drawn block alone |
+| `benches/` | plain ngspice decks of the whole circuit, one per figure, and one deck per drawn block alone; `benches/model/` the model's block runs and its bench, `benches/seq/` the sequencer's self-checking bench and reset test |
 | `layout/` | one Magic Tcl script per drawn block with its picture, the extraction script and the finger merge |
 | `anitrak_measure/` | coherent FFT, settling, noise integration and loop gain, in Python |
 | `rtl/` | the test-mode sequencer `anitrak_seq` |
 | `signoff/` | the locked limits, the whole circuit's configuration, one configuration per drawn block, the pending list |
 | `corners/` | the crossed corners, a configuration of the project's own that CI does not run |
-| `tests/` | tests of the measurement code and the finger merge, and the planted faults |
+| `tests/` | tests of the measurement code, the model's parameter extraction and the finger merge, and the planted faults |
 | `doc/` | design review table, failure notes, and the noise and power budgets |

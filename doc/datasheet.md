@@ -139,7 +139,7 @@ The held-sample SFDR falls with frequency because in hold the input keeps drivin
 still. Once the difference exceeds what the G_mfb tail can carry (0.36 V at tt), S moves and the feedback resistors
 pull on the held output, mostly as a third harmonic. At 9.84375 MHz the difference reaches 0.68 V.
 
-The model, fed a 0.5 V tone, gives these figures at tt (`make records` on commit RECORDS); the
+The model, fed a 0.5 V tone, gives these figures at tt (`make records` on commit 7c667b4); the
 transistor points are the `sfdr` deck at each frequency, with the core extracted.
 
 | Input (MHz) | Transistors (dBc) | Model, noise off (dBc) | Model with its noise (dBc) |
