@@ -96,8 +96,8 @@ Four faults are planted, each a patch that signoff applies to a copy (`tests/fau
 | the sequencer's freeze compared with RUN_PERIODS where RUN_PERIODS - 1 is meant, so the 65th sample is held | the sequencer's bench in Icarus |
 
 The bias-mirror fault moves the model: on a patched copy the model bench extracts a slew rate of 0.18 V/ns
-against 0.35 V/ns, and the transistors' SFDR at 4.84375 MHz falls to 55.4 dBc, which the model follows within
-0.9 dB (design-time run at tt on the tree just before commit 6282558).
+against 0.35 V/ns and a G_mfb knee of 0.19 V against 0.36 V, and the transistors' SFDR at 4.84375 MHz falls to
+55.4 dBc, which the model follows within 2.0 dB (design-time run at tt on commit cca6e97).
 
 | Block | Layout |
 |---|---|
