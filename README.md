@@ -32,8 +32,8 @@ configuration of its own with DRC, LVS and one row on the block alone.
 
 ## Results
 
-The extracted column comes from the CI run of commit f23c5fc (`.ci/run` on a clean clone with an empty HOME,
-8 cores, 1464 s; the run of commit 26d09ca gave the same figures), in which the four drawn blocks are extracted (capacitance only) and the bias, hold amplifier,
+The extracted column comes from the CI run of commit 047179e (`.ci/run` on a clean clone with an empty HOME,
+8 cores, 1356 s; the runs of commits f23c5fc and 26d09ca gave the same analog figures), in which the four drawn blocks are extracted (capacitance only) and the bias, hold amplifier,
 clock generator, test mux and test buffers are schematics with junction areas and estimated wire loads. The
 schematic column is a design-time run of the same commit with every block on its schematic
 (`signoff sim signoff/anitrak.toml ... --schematic`), except the locked row on the schematic netlists, which CI
@@ -66,9 +66,8 @@ unless a row says otherwise.
 | Sequencer routed: violations, setup and hold slack (slow, fast, 5% derate) | 0, at least 0 ns | | 0; 17.54 and 0.52 ns; 18.96 and 0.12 ns | sky130_fd_sc_hd | | met |
 
 The verdict of that run was SIGNOFF OPEN: every failed item stands in `signoff/pending`. The noise row misses
-after three attempts on a measured budget (`doc/noise.rst`). The model, sequencer and flow rows came later, and
-their figures above are design-time runs of `signoff sim signoff/anitrak.toml BENCH --corner tt` on commits
-6282558 (model) and d8b488d (seq, flow), on the same circuit. The offset row gave 3.29 mV with the fixed seed in CI and 4.01 mV with a second draw
+after three attempts on a measured budget (`doc/noise.rst`). The model, sequencer and flow rows are met in the same
+run, with the figures that design-time runs on commits 6282558 (model) and d8b488d (seq, flow) gave. The offset row gave 3.29 mV with the fixed seed in CI and 4.01 mV with a second draw
 (`signoff sim signoff/anitrak.toml offset --samples 30 --seed 2 --corner tt`, core extracted, commit 26d09ca,
 whose circuit equals that of f23c5fc). Its
 per-device budget is 4.18 mV, and the schematic with the fixed seed gives 4.07 mV, so the row is met only by the
@@ -139,9 +138,13 @@ in `signoff/pending` with the noise row.
 | offset | 30 | 0.3 min | 7 min |
 | settle | 5 | 0.5 min | 2 min |
 | power, noise, loop, loop_schematic, local, cmfb, buffer | 1 to 5 each | 0.5 min | under 1 min each |
+| model (tt: six block runs, two at a time, and the model twice) | 1 | 4.0 min | 6 min |
+| seq (Icarus, with Verilator beside it) | 1 | 4.5 min | 5 min |
+| flow (Yosys and the OpenROAD flow on two cores) | 1 | 1.7 min | 3 min |
+| faults (settle at 5 corners, seq, power) | 3 | 5.3 min | |
 
-The whole of `.ci/run` took 1464 s on 8 cores in the run of commit f23c5fc, within the 30 minutes that CI aims at
-(the earlier run of commit 26d09ca took 1884 s). The test-mode bench now takes three long holds in place of four
+The whole of `.ci/run` took 1356 s on 8 cores in the run of commit 047179e, within the 30 minutes that CI aims at
+(the runs of commits f23c5fc and 26d09ca, before the model, sequencer and flow benches, took 1464 and 1884 s). The test-mode bench now takes three long holds in place of four
 (13.2 us in place of 17.4 us), and the whole-circuit benches simulate the transconductor and the switch with their
 fingers merged, without which a run of the extracted core took five times as long.
 

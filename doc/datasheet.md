@@ -60,9 +60,8 @@ The corners of the rows below are tt (1.8 V, 27 C), ss with high resistors and c
 
 Every row of the specification, with its figure at the worst corner. "Extracted" means that the transconductor,
 switch, hold capacitors and resistor network are simulated from their drawn layout (capacitance only) and the rest
-as schematics with junction areas and estimated wire loads. The analog rows come from the CI run of commit
-f23c5fc, whose circuit is the one delivered. The model, sequencer and flow rows come from design-time runs of
-`signoff sim signoff/anitrak.toml BENCH --corner tt` on commits 6282558 (model) and d8b488d (seq, flow).
+as schematics with junction areas and estimated wire loads. Every row comes from the CI run of commit
+047179e (`.ci/run` on a clean clone, 1356 s), whose circuit is the one delivered.
 
 | Row | Limit | Worst | At | From |
 |---|---|---|---|---|
@@ -115,9 +114,9 @@ Unless a line says otherwise these come from the model bench at tt with the core
 | Noise density at 10 MHz, track, differential | 14.1 nV/rtHz | | `.noise` |
 | Output noise, estimate | 269 uV | 241 to 319 uV (CI) | track `.noise` to 1 GHz (266 uV) plus the hold capacitors' kT/C (38 uV, C_H 5.77 pF) |
 | SFDR, 4.84375 MHz | 73.8 dBc | 64.0 dBc (ff_hot, CI) | third harmonic |
-| SFDR, 9.84375 MHz | 51.7 dBc (CI) | 49.3 dBc (ff_hot, CI) | third harmonic, stretch row unmet |
+| SFDR, 9.84375 MHz | 50.1 dBc (`make records`, commit 7c667b4) | 49.3 dBc (ff_hot, CI) | third harmonic, stretch row unmet |
 | Power, normal mode, tone at 4.84375 MHz | 7.80 mW (CI) | | test buffers off |
-| Power, test mode | 10.87 mW | | design-time run of `benches/power.sp` with tst held high, commit d8b488d |
+| Power, test mode | 10.87 mW | | design-time run of `benches/power.sp` with tst held high, commit 6282558 |
 | Start-up after a 1 us supply ramp | | 0.08 us (ss_cold, CI) | held samples within 10 mV |
 
 ### Noise
@@ -157,7 +156,7 @@ that the transistors show a third harmonic near -81 dBc that the model does not 
 quiet SFDR is about 10 dB too good; with its noise, a 128-sample record is limited near 74 dBc anyway.
 
 At the other corners the transistors give 68.3 dBc (ss_hot) and 64.0 dBc (ff_hot) at 4.84375 MHz (model bench,
-commit d8b488d), and 51.7 to 49.3 dBc at 9.84375 MHz (CI of commit f23c5fc).
+commit d8b488d), and 51.7 to 49.3 dBc at 9.84375 MHz (CI of commit 047179e).
 
 ![SFDR against frequency](plots/sfdr_vs_frequency.png)
 
