@@ -138,10 +138,10 @@ in `signoff/pending` with the noise row.
 | offset | 30 | 0.3 min | 7 min |
 | settle | 5 | 0.5 min | 2 min |
 | power, noise, loop, loop_schematic, local, cmfb, buffer | 1 to 5 each | 0.5 min | under 1 min each |
-| model (tt: six block runs, two at a time, and the model twice) | 1 | 4.0 min | 6 min |
-| seq (Icarus, with Verilator beside it) | 1 | 4.5 min | 5 min |
-| flow (Yosys and the OpenROAD flow on two cores) | 1 | 1.7 min | 3 min |
-| faults (settle at 5 corners, seq, power) | 3 | 5.3 min | |
+| model (tt: six block runs, two at a time, and the model twice) | 1 | 4.0 min | not measured |
+| seq (Icarus, with Verilator beside it) | 1 | 4.5 min | not measured |
+| flow (Yosys and the OpenROAD flow on two cores) | 1 | 1.7 min | not measured |
+| faults (settle at 5 corners, seq, power) | 3 | 5.3 min in all | not measured |
 
 The whole of `.ci/run` took 1356 s on 8 cores in the run of commit 047179e, within the 30 minutes that CI aims at
 (the runs of commits f23c5fc and 26d09ca, before the model, sequencer and flow benches, took 1464 and 1884 s). The test-mode bench now takes three long holds in place of four
