@@ -91,23 +91,31 @@ def cmd_settle(args):
     print(f"xcm_max_v = {data['xcm'][after].max():.4f}")
 
 
-def cmd_noise(args):
-    data = waveform.read_wrdata(args.file, ["density"])
-    track = noise.integrated_rms(data["x"], data["density"], args.fmax)
-    track_low = noise.integrated_rms(data["x"], data["density"], LOW_BAND)
-    cap = waveform.read_wrdata(args.cap_file, ["current"], min_rows=1)
+def noise_estimate(noise_file, cap_file, cap_volts=1.0, fmax=1e9, celsius=None):
+    """Track noise, hold capacitance and kT/C from the noise bench's files: a dict of values in V and F."""
+    data = waveform.read_wrdata(noise_file, ["density"])
+    cap = waveform.read_wrdata(cap_file, ["current"], min_rows=1)
     frequency, current = cap["x"][0], cap["current"][0]
     if not frequency > 0:
         raise MeasureError("the capacitance file has no frequency")
-    capacitance = current / (2 * np.pi * frequency * args.cap_volts)
-    celsius = args.temp if args.temp is not None else float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    capacitance = current / (2 * np.pi * frequency * cap_volts)
+    if celsius is None:
+        celsius = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    track = noise.integrated_rms(data["x"], data["density"], fmax)
     hold = noise.ktc_differential(capacitance, celsius)
-    print(f"density_10m_nv = {1e9 * noise.density_at(data['x'], data['density'], 10e6):.3f}")
-    print(f"track_200m_uv = {1e6 * track_low:.3f}")
-    print(f"track_uv = {1e6 * track:.3f}")
-    print(f"ch_pf = {1e12 * capacitance:.4f}")
-    print(f"ktc_uv = {1e6 * hold:.3f}")
-    print(f"noise_uv = {1e6 * noise.total(track, hold):.3f}")
+    return {"frequency": data["x"], "density": data["density"], "track": track, "capacitance": capacitance,
+            "hold": hold, "total": noise.total(track, hold)}
+
+
+def cmd_noise(args):
+    estimate = noise_estimate(args.file, args.cap_file, args.cap_volts, args.fmax, args.temp)
+    frequency, density = estimate["frequency"], estimate["density"]
+    print(f"density_10m_nv = {1e9 * noise.density_at(frequency, density, 10e6):.3f}")
+    print(f"track_200m_uv = {1e6 * noise.integrated_rms(frequency, density, LOW_BAND):.3f}")
+    print(f"track_uv = {1e6 * estimate['track']:.3f}")
+    print(f"ch_pf = {1e12 * estimate['capacitance']:.4f}")
+    print(f"ktc_uv = {1e6 * estimate['hold']:.3f}")
+    print(f"noise_uv = {1e6 * estimate['total']:.3f}")
 
 
 def cmd_loop(args):
@@ -139,20 +147,6 @@ def cmd_pad(args):
     print(f"pad_err_mv = {1e3 * abs(waveform.worst(rest - offset)):.4f}")
 
 
-def noise_total(folder, noise_file="noise.txt", cap_file="cap.txt", fmax=1e9, celsius=None):
-    """(track, kT/C, total) rms of the noise bench's files, in V."""
-    data = waveform.read_wrdata(str(folder / noise_file), ["density"])
-    track = noise.integrated_rms(data["x"], data["density"], fmax)
-    cap = waveform.read_wrdata(str(folder / cap_file), ["current"], min_rows=1)
-    frequency, current = cap["x"][0], cap["current"][0]
-    if not frequency > 0:
-        raise MeasureError("the capacitance file has no frequency")
-    if celsius is None:
-        celsius = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    hold = noise.ktc_differential(current / (2 * np.pi * frequency), celsius)
-    return track, hold, noise.total(track, hold)
-
-
 def cmd_model_params(args):
     folder = _folder()
     vdd = _vdd(args)
@@ -165,7 +159,7 @@ def cmd_model_params(args):
     params["slew_v_per_ns"] = model_params.slew_rate(step["x"], step["out"], args.step_start)
     pad = waveform.read_wrdata(str(folder / "pad.txt"), ["out", "pad"])
     params.update(model_params.pad_deck(pad["x"], pad["out"], pad["pad"], args.pad_step, args.pad_settled))
-    params["noise_v"] = noise_total(folder, celsius=args.temp)[2]
+    params["noise_v"] = noise_estimate(str(folder / "noise.txt"), str(folder / "cap.txt"), celsius=args.temp)["total"]
 
     # figures of the runs that are not parameters go to the log only
     shown = {name: value for name, value in params.items()

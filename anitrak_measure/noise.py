@@ -38,8 +38,8 @@ def ktc_differential(capacitance, celsius):
     if not capacitance > 0:
         raise MeasureError(f"hold capacitance {capacitance} must be positive")
     kelvin = celsius + 273.15
-    if kelvin <= 0:
-        raise MeasureError(f"temperature {celsius} C is below absolute zero")
+    if not kelvin > 0:
+        raise MeasureError(f"temperature {celsius} C is not a temperature above absolute zero")
     return float(np.sqrt(2 * BOLTZMANN * kelvin / capacitance))
 
 

@@ -180,5 +180,5 @@ unless a corner is named. Rows 20 to 29 name their own runs.
    * - 33
      - The model's edge detection never woke under Verilator, so the two simulators disagreed by 1.1 ns on the sampling instant.
      - medium
-     - The process waits on clk and freeze, the model's ports.
-     - ``seq`` runs the same bench in both simulators and checks the delay of the coherent record.
+     - One edge-triggered process on clk and freeze posts the phase and its time, and the stepping process acts only on what was posted (a level-sensitive first fix still left 1 ns between the simulators).
+     - ``tests/test_model_sv.py`` runs a probe of three clock edges in both simulators and requires the switch 0.98 ns after each (it fails on the level-sensitive fix). ``seq`` prints the record's delay in each simulator.

@@ -308,11 +308,18 @@ stand as the open item model_corners.
 The model lost its sampling delay in Verilator
 ----------------------------------------------
 
-The sequencer's bench found that the model under Verilator sampled at the clock edge itself, 1.1 ns early, so
-its fitted delay read 1.99 ns against 0.91 ns in Icarus. The model took the edge time in a process that waited on
-``track_command``, a net driven by a continuous assignment, and Verilator never woke that process. The process now
-waits on clk and freeze, and both simulators give 0 failures. A comment that began with the word Verilator was
-read by Verilator as a pragma and stopped the build, and was reworded.
+The sequencer's bench found that the model under Verilator sampled at the clock edge itself, about 1 ns early, so
+the delay of its fitted record read 1.99 ns against 0.91 ns in Icarus. The model took the edge time in a process
+that waited on ``track_command``, a net driven by a continuous assignment. The first fix made that process wait
+on clk and freeze, level-sensitive, and was wrong: both simulators then gave 0 failures, but the CI run of commit
+047179e still showed the record's delay at 2.01 ns in Verilator against 1.04 ns in Icarus. Verilator runs a
+level-sensitive process whose result depends on no net only once, and a probe showed the edge time still at zero.
+Fix: one edge-triggered process on clk and freeze posts the phase that the pins ask for together with its time,
+and the stepping process acts only on what was posted, so the two cannot race at a shared time step. A probe of
+three edges then switches 0.98 ns after each edge in both simulators, and that probe is now a test
+(``tests/test_model_sv.py``), which fails on the level-sensitive version. The sequencer's bench then gives the
+record's delay as 1.044 ns in Icarus and 1.046 ns in Verilator (design-time run of ``seq`` at tt). A comment that began with the word
+Verilator was read by Verilator as a pragma and stopped the build, and was reworded.
 
 The sequencer's bench failed the pad check with the interface model's defaults
 --------------------------------------------------------------------------------

@@ -145,15 +145,18 @@ module anitrak_model (
     endfunction
 
     // switch phase, one aperture delay behind the clock at the pins
-    logic track_command;
+    // The edge process posts the phase that the pins ask for with its time, and the stepping process
+    // acts only on what was posted, so the two never race at a shared time step. Both simulators
+    // must see an edge-triggered process here: Verilator runs a level-sensitive one whose result
+    // depends on no net only once.
+    logic track_command = 1'b1;
     logic track_switch = 1'b1;
     real  edge_time = 0.0;
 
-    assign track_command = clk && !freeze;
-
-    // Under Verilator a process that waits on track_command, which a continuous assignment drives, is
-    // never woken, so the edge is taken from the ports themselves.
-    always @(clk or freeze) edge_time = $realtime;
+    always @(posedge clk or negedge clk or posedge freeze or negedge freeze) begin
+        track_command = clk && !freeze;
+        edge_time = $realtime;
+    end
 
     // state
     real out_v      = 0.0;

@@ -150,7 +150,7 @@ def plot(table, long_record, frequency, plots):
     figure.savefig(plots / "sfdr_vs_frequency.png", dpi=90)
 
     figure, axis = plt.subplots(figsize=(6, 3.6))
-    spectrum_db = 20 * np.log10(np.abs(np.fft.rfft(long_record * np.ones_like(long_record)))
+    spectrum_db = 20 * np.log10(np.abs(np.fft.rfft(long_record))
                                 / (long_record.size / 2) / 0.5 + 1e-15)
     bins = np.arange(spectrum_db.size) * SAMPLE_RATE / long_record.size / 1e6
     axis.plot(bins, spectrum_db, lw=0.6)

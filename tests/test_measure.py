@@ -124,7 +124,7 @@ def test_noise_rejects_bad_spectra(f, density, f_max):
 
 
 def test_ktc_rejects_bad_values():
-    for capacitance, celsius in [(0.0, 27), (-1e-12, 27), (5e-12, -300)]:
+    for capacitance, celsius in [(0.0, 27), (-1e-12, 27), (5e-12, -300), (5e-12, float("nan"))]:
         with pytest.raises(MeasureError):
             noise.ktc_differential(capacitance, celsius)
 

@@ -166,3 +166,39 @@ def test_model_sfdr_refuses_a_garbled_model_file(tmp_path, monkeypatch):
     (tmp_path / "model_held.txt").write_text("49.1 0.1 7\n99.1 0.2 7\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["--vdd", "1.8", "model-sfdr", "sfdr.txt", "model_held.txt", "--cycles", "31"]) == 2
+
+
+def tone_run(tmp_path, phase=0.3, amplitude=0.5):
+    t = np.arange(0, 1e-6, 1e-11)
+    clk = 1.8 * (((t - 25.1e-9) % 50e-9) >= 25e-9)
+    vin = amplitude * np.sin(2 * np.pi * 4.84375e6 * t + phase)
+    np.savetxt(tmp_path / "sfdr.txt", np.column_stack([t, clk, t, vin, t, vin]))
+
+
+def test_model_tone_gives_the_pin_tone_and_first_edge(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for phase in (0.3, -0.3):
+        tone_run(tmp_path, phase=phase, amplitude=0.48)
+        assert main(["--vdd", "1.8", "model-tone", "sfdr.txt"]) == 0
+        words = dict(word.lstrip("+").split("=") for word in capsys.readouterr().out.split())
+        assert float(words["amplitude_v"]) == pytest.approx(0.48, rel=1e-4)
+        assert float(words["phase_rad"]) == pytest.approx(phase, abs=1e-4)
+        assert float(words["first_fall_ns"]) == pytest.approx(25.1, abs=0.02)
+        assert int(words["periods"]) == 20
+
+
+def test_model_tone_refuses_a_missing_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["--vdd", "1.8", "model-tone", "sfdr.txt"]) == 2
+
+
+def test_noise_estimate_refuses_a_missing_temperature(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    f = np.logspace(3, 9, 61)
+    np.savetxt(tmp_path / "noise.txt", np.column_stack([f, np.full_like(f, 1e-8)]))
+    np.savetxt(tmp_path / "cap.txt", np.array([[1e6, 2 * np.pi * 1e6 * 5.5e-12]]))
+    from anitrak_measure.__main__ import noise_estimate
+    with pytest.raises(MeasureError):
+        noise_estimate(str(tmp_path / "noise.txt"), str(tmp_path / "cap.txt"))
+    assert noise_estimate(str(tmp_path / "noise.txt"), str(tmp_path / "cap.txt"), celsius=27)["total"] > 0

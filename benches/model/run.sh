@@ -26,9 +26,9 @@ run_deck() {
   if ! (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1); then
     echo "ngspice failed on $name"; tail -20 "$work/$name.log"; return 1
   fi
-  if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector' "$work/$name.log"; then
+  if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector|Transient op' "$work/$name.log"; then
     echo "ngspice reported an error on $name"
-    grep -E '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector' "$work/$name.log"
+    grep -E '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector|Transient op' "$work/$name.log"
     return 1
   fi
 }

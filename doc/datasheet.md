@@ -104,11 +104,11 @@ Unless a line says otherwise these come from the model bench at tt with the core
 | Acquisition time, 1 V step to 0.1% | 14.8 ns | 19.1 ns (ss_hot, CI) | the track phase is 25 ns |
 | Slew rate, differential output | 0.35 V/ns | | from the same step |
 | Track-loop time constant | 2.08 ns | | lag of the output behind a 10 mV/ns ramp |
-| Sampling instant of the output | 0.97 ns after the clock's falling edge at the pin | | clock buffer and switch |
+| Sampling instant in the model | 0.97 ns after the clock's falling edge at the pin | | the model samples its own lagging output then |
 | Aperture delay, input to held value | -1.11 ns | | the held value is the input 1.11 ns before the edge, the loop's lag less the switch delay |
 | Pedestal | 8 uV at zero, -0.178% of the level (-0.71 mV at 0.4 V) | | read 1 ns before the next track edge |
 | DC gain, track | 0.9993 | | third-order term 4.6e-4 /V² |
-| Droop over the 1 us test-mode hold, 125 C | | 0.009 uV (ss_hot), -0.002 uV (ff_hot) | differential, no mismatch, zero input, model bench at each corner |
+| Droop over the 1 us test-mode hold, 125 C | | under 0.1 uV (ss_hot, ff_hot) | differential, no mismatch, zero input: a line fitted to 80 ns of a long hold (9e-12 and -2e-12 V/ns) and carried to 1 us; the test pad row, whose 1 us hold includes droop, gives 1.54 mV worst |
 | Hold-mode feedthrough, full scale, 4.84375 MHz | -51.5 dB | -48.8 dB (ss_hot), -45.8 dB (ff_hot) | output fundamental over input fundamental in a 525 ns hold |
 | Hold-mode feedthrough, full scale, 9.84375 MHz | -50.8 dB | -48.1 dB (ss_hot), -45.4 dB (ff_hot) | as above |
 | Noise density at 10 MHz, track, differential | 14.1 nV/rtHz | | `.noise` |
@@ -243,7 +243,8 @@ compared model run has its noise off, and a second run with it is printed apart.
 | difference (dB) | sfdr_err_db | 0.78 | 5.18 | 9.84 |
 
 The tt column is the model bench on commit 6282558, the others on d8b488d (`signoff sim signoff/anitrak.toml
-model --corner ss_hot`, and ff_hot); the two commits differ only in a comment of the model. The row compares the
+model --corner ss_hot`, and ff_hot); the two commits differ only in a comment of the model. The model's later
+edge fix (`doc/failures.rst`) leaves its Icarus runs, which the bench uses, unchanged: 0.775 dB again at tt. The row compares the
 model at tt only, where it is met. At the hot corners the model is 5 to 10 dB too optimistic: the transistors'
 third harmonic at 4.84375 MHz is larger there than the fitted knee predicts, so the model must not be used to
 judge linearity at those corners (open item `model_corners` in `signoff/pending`).
