@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, loop, model_params, noise, settling, spectrum, waveform
+from . import MeasureError, feedthrough, loop, model_params, noise, settling, spectrum, waveform
 
 READ_BEFORE_TRACK = 1e-9
 # Noise below this is printed apart, because above the track loop's crossing the hold amplifier dominates.
@@ -89,6 +89,16 @@ def cmd_settle(args):
     after = t >= args.start
     print(f"xcm_min_v = {data['xcm'][after].min():.4f}")
     print(f"xcm_max_v = {data['xcm'][after].max():.4f}")
+
+
+def cmd_feedthrough(args):
+    data = waveform.read_wrdata(args.file, ["freeze", "in", "out"])
+    figures = feedthrough.feedthrough(data["x"], data["freeze"], data["in"], data["out"], _vdd(args),
+                                      args.frequencies)
+    for frequency, figure in zip(args.frequencies, figures):
+        name = f"{frequency / 1e6:.2f}".replace(".", "m")
+        print(f"feedthrough_{name}_db = {figure:.3f}")
+    print(f"feedthrough_db = {max(figures):.3f}")
 
 
 def noise_estimate(noise_file, cap_file, cap_volts=1.0, fmax=1e9, celsius=None):
@@ -238,6 +248,11 @@ def main(argv=None):
     sub.add_argument("--final-to", type=float, required=True)
     sub.add_argument("--fraction", type=float, default=1e-3)
     sub.set_defaults(run=cmd_settle)
+
+    sub = commands.add_parser("feedthrough", help="output tone against input tone in each long hold")
+    sub.add_argument("file")
+    sub.add_argument("--frequencies", type=float, nargs="+", required=True, help="the tone of each long hold, in order")
+    sub.set_defaults(run=cmd_feedthrough)
 
     sub = commands.add_parser("noise", help="track noise integrated, plus the hold kT/C")
     sub.add_argument("file")

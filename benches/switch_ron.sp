@@ -1,4 +1,4 @@
-* anitrak_switch track-switch drop at the 0.5 mA slew current, DC in track
+* anitrak_switch track-switch drop at the 0.5 mA slew current in track, and the hold shunt in hold
 .include ../spice/anitrak_switch.spice
 
 * supply, clock drivers and the 0.5 V reference with its divider's impedance
@@ -7,6 +7,8 @@ vtrk trkx 0 {vdd}
 rtrk trkx trk 50
 vhld hldx 0 0
 rhld hldx hld 50
+vtrkb trkbx 0 0
+rtrkb trkbx trkb 50
 vvref vrefx 0 0.5
 rvref vrefx vref 18k
 
@@ -23,13 +25,20 @@ vmn xn xmn 0
 rxp xmp xqp 100
 rxn xmn xqn 100
 
+* S at its 0.9 V common mode through the resistor network's 220 ohm a side, with 0.5 mA
+* driven across the shunt
+vscm scm 0 0.9
+rsp scm sp 220
+rsn scm sn 220
+isd sp sn dc 0.5m
+
 * hold capacitors and wire
 chp xp 0 5.5p
 chn xn 0 5.5p
 czp zp 0 15f
 czn zn 0 15f
 
-xdut vdd 0 zp zn xp xn trk hld vref anitrak_switch
+xdut vdd 0 zp zn xp xn trk hld vref sp sn trkb anitrak_switch
 
 .control
 option num_threads=1
@@ -44,5 +53,14 @@ if drop_n_mv > drop_p_mv
   let drop_mv = drop_n_mv
 end
 print ron_p_ohm ron_n_ohm ron_mismatch_pct drop_mv
+print v(sp) v(sn)
+
+* hold: shunt closed, track switch open
+alter vtrk dc = 0
+alter vhld dc = {vdd}
+alter vtrkb dc = {vdd}
+op
+let shunt_ohm = (v(sn) - v(sp)) / (0.5m - (v(sn) - v(sp)) / 440)
+print shunt_ohm
 .endc
 .end

@@ -1,5 +1,5 @@
 * anitrak_clkgen
-.subckt anitrak_clkgen vdd vss clk freeze trk hld
+.subckt anitrak_clkgen vdd vss clk freeze trk hld trkb
 
 * input buffer
 XM1 clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate load on the 50 ohm clock line
@@ -35,6 +35,10 @@ XM22 trk_y trk_x vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74
 XM23 trk trk_y vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ sampling edge under 150 ps into 0.15 pF
 XM24 trk trk_y vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ quick trk rise keeps the track-edge overlap short
 
+* trkb, one inverter after trk
+* The hold shunt takes this late phase so that it closes only after the track switch has opened.
+XM25 trkb trk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ drives the shunt gates, about 0.3 pF with wire
+XM26 trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ twice the nfet
 * wire load
 Cw_clk_b clk_b vss 3f $ wire
 Cw_gate gate vss 4f $ wire

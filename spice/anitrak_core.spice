@@ -8,10 +8,10 @@
 Xbias vdd vss ibias vref vcas ibgm ibha ibtp ibtn anitrak_bias
 Xrnet inp inn rfp rfn sp sn vss anitrak_rnet
 Xgm vdd vss sp sn ssp ssn zp zn vref vcas ibgm czo czi anitrak_gm
-Xsw vdd vss zp zn xp xn trk hld vref anitrak_switch
+Xsw vdd vss zp zn xp xn trk hld vref sp sn trkb anitrak_switch
 Xhcap xp xn outp outn anitrak_hcap
 Xhamp vdd vss xsp xsn outp outn vcm ibha cho chi anitrak_hamp
-Xclk vdd vss clk freeze trk hld anitrak_clkgen
+Xclk vdd vss clk freeze trk hld trkb anitrak_clkgen
 Xtmux vdd vss outp outn tst mp mn anitrak_tmux
 Xtbp vdd vss mp pfp padp tst ibtp anitrak_tbuf
 Xtbn vdd vss mn pfn padn tst ibtn anitrak_tbuf
@@ -27,6 +27,7 @@ Cw_outp outp vss 30f $ wire
 Cw_outn outn vss 30f $ wire
 Cw_trk trk vss 25f $ wire
 Cw_hld hld vss 20f $ wire
+Cw_trkb trkb vss 20f $ wire
 Cw_mp mp vss 20f $ wire
 Cw_mn mn vss 20f $ wire
 Cw_padp padp vss 40f $ wire
