@@ -131,20 +131,76 @@ def cmd_loop(args):
     print(f"pm_deg = {waveform.least(margins):.3f}")
 
 
+def long_hold_edges(t, clk, freeze, vdd):
+    """The sampling edge (falling clk) of each long hold, the last one before freeze rises."""
+    starts = waveform.crossings(t, freeze, vdd / 2, rising=True)
+    falls = waveform.crossings(t, clk, vdd / 2, rising=False)
+    rises = waveform.crossings(t, clk, vdd / 2, rising=True)
+    edges = []
+    for start in starts:
+        fall, rise = falls[falls < start], rises[rises < start]
+        if fall.size == 0 or (rise.size and rise[-1] > fall[-1]):
+            raise MeasureError(f"freeze rises at {1e9 * start:.3f} ns with no sampling edge in the low phase before it")
+        edges.append(fall[-1])
+    return np.array(edges)
+
+
 def cmd_pad(args):
     vdd = _vdd(args)
-    data = waveform.read_wrdata(args.file, ["freeze", "pad", "core"])
-    starts = waveform.crossings(data["x"], data["freeze"], vdd / 2, rising=True)
-    if starts.size < 2:
-        raise MeasureError(f"{starts.size} long holds, two or more needed (one at zero input)")
-    reads = starts + args.read_after
-    error = waveform.value_at(data["x"], data["pad"], reads) - waveform.value_at(data["x"], data["core"], reads)
-    core = waveform.value_at(data["x"], data["core"], reads)
-    # the first long hold is taken at zero input, and gives the static offset of the test path
-    offset, rest = error[0] + 0.0, error[1:]
+    data = waveform.read_wrdata(args.file, ["clk", "freeze", "in", "pad", "core"])
+    t = data["x"]
+    edges = long_hold_edges(t, data["clk"], data["freeze"], vdd)
+    needed = max(args.holds, 2)
+    if edges.size < needed:
+        raise MeasureError(f"{edges.size} long holds, {needed} needed")
+
+    # read instants
+    # The held value is read 1 ns before the track edge that the long hold skips, where the next stage
+    # reads it in normal mode, so whatever the core does later in the hold counts against the pad.
+    rises = waveform.crossings(t, data["clk"], vdd / 2, rising=True)
+    ends = waveform.crossings(t, data["freeze"], vdd / 2, rising=False)
+    pad_reads = edges + args.read_after
+    held_reads, track_starts = [], []
+    for edge, pad_read in zip(edges, pad_reads):
+        after, before = rises[rises > edge], rises[rises < edge]
+        if after.size == 0:
+            raise MeasureError(f"the clock does not rise after the sampling edge at {1e9 * edge:.3f} ns")
+        if np.any((ends > edge) & (ends < pad_read)):
+            raise MeasureError(f"the long hold sampled at {1e9 * edge:.3f} ns ends before the pad is read")
+        held_reads.append(after[0] - READ_BEFORE_TRACK)
+        track_starts.append(before[-1] if before.size else t[0])
+    held_reads = np.array(held_reads)
+    if np.any(held_reads >= pad_reads):
+        raise MeasureError("the pad is read before the held value")
+    held = waveform.value_at(t, data["core"], held_reads)
+    droop = waveform.value_at(t, data["core"], pad_reads) - held
+    error = waveform.value_at(t, data["pad"], pad_reads) - held
+    inputs = waveform.value_at(t, data["in"], pad_reads)
+
+    # The static offset comes from the hold whose input stays at zero from the track phase that took the
+    # sample to the pad read. Exactly one such hold is expected, so a bench that loses it fails here.
+    quiet = []
+    for start, pad_read in zip(track_starts, pad_reads):
+        window = (t >= start) & (t <= pad_read)
+        ends_in = waveform.value_at(t, data["in"], [start, pad_read])
+        quiet.append(max(np.abs(data["in"][window]).max(initial=0.0), np.abs(ends_in).max()) <= args.zero_band)
+    zero = np.nonzero(quiet)[0]
+    if zero.size != 1:
+        raise MeasureError(f"{zero.size} long holds at zero input, one needed for the static offset")
+    offset = error[zero[0]]
+    others = np.array([index for index in range(edges.size) if index != zero[0]])
+    corrected = error - offset
+
+    for index in range(edges.size):
+        name = f"hold{index + 1}"
+        print(f"{name}_held_v = {held[index]:.5f}")
+        print(f"{name}_input_v = {inputs[index]:.5f}")
+        print(f"{name}_droop_mv = {1e3 * droop[index]:.4f}")
+        print(f"{name}_err_mv = {1e3 * corrected[index]:.4f}")
     print(f"offset_mv = {1e3 * offset:.4f}")
-    print(f"held_span_v = {core[1:].max() - core[1:].min():.4f}")
-    print(f"pad_err_mv = {1e3 * abs(waveform.worst(rest - offset)):.4f}")
+    print(f"held_span_v = {held[others].max() - held[others].min():.4f}")
+    print(f"droop_mv = {1e3 * waveform.worst(droop):.4f}")
+    print(f"pad_err_mv = {1e3 * abs(waveform.worst(corrected[others])):.4f}")
 
 
 def cmd_model_params(args):
@@ -251,9 +307,11 @@ def main(argv=None):
     sub.add_argument("files", nargs="+")
     sub.set_defaults(run=cmd_loop)
 
-    sub = commands.add_parser("pad", help="test pad against the core at each long hold")
+    sub = commands.add_parser("pad", help="test pad 1 us into each long hold against the core's held value")
     sub.add_argument("file")
-    sub.add_argument("--read-after", type=float, default=1e-6)
+    sub.add_argument("--read-after", type=float, default=1e-6, help="pad read time after the sampling edge")
+    sub.add_argument("--holds", type=int, default=2, help="long holds needed, the zero-input one included")
+    sub.add_argument("--zero-band", type=float, default=2e-3, help="largest input of the zero-input hold (V)")
     sub.set_defaults(run=cmd_pad)
 
     sub = commands.add_parser("model-params", help="the model's parameters from the model bench's runs")

@@ -269,32 +269,113 @@ def test_command_line_sfdr_and_bad_input(tmp_path, capsys):
     assert "Error" in capsys.readouterr().out
 
 
-def test_command_line_pad_removes_the_offset_and_takes_the_worst(tmp_path, capsys):
-    t = np.arange(0, 20e-6, 10e-9)
-    starts = [2e-6, 6e-6, 10e-6, 14e-6]
-    freeze = np.zeros_like(t)
-    for start in starts:
-        freeze[(t >= start) & (t < start + 1.075e-6)] = 1.8
-    core = np.zeros_like(t)
-    pad = np.full_like(t, 0.5e-3)
-    for start, value, error in zip(starts[1:], [0.4, -0.45, 0.2], [0.3e-3, -1.2e-3, 0.7e-3]):
-        window = (t >= start) & (t < start + 1.075e-6)
-        core[window] = value
-        pad[window] = value + 0.5e-3 + error
-    write_columns(tmp_path / "pad.txt", t, [freeze, pad, core])
-    assert main(["--vdd", "1.8", "pad", str(tmp_path / "pad.txt")]) == 0
+def pad_record(holds, offset=0.5e-3, spacing=2e-6, freeze_length=1050e-9, pad_follows_core=False):
+    """Clock, freeze, input, pad and core for long holds given as (sampled input, input at the read,
+    pedestal, droop, pad error) each, on a 0.5 ns grid with the clock's edges on grid points."""
+    edges = 1025e-9 + spacing * np.arange(len(holds))
+    t = np.arange(0, edges[-1] + 1200e-9, 0.5e-9)
+    ns = 1e-9
+
+    # 20 MHz clock, falling at 25 ns, and freeze rising 1 ns after each sampling edge
+    clk = np.interp(np.mod(t, 50 * ns) / ns, [0, 0.5, 24.5, 25.5, 49.5, 50], [0.9, 1.8, 1.8, 0, 0, 0.9])
+    freeze_times, freeze_values = [0.0], [0.0]
+    for edge in edges:
+        freeze_times += [edge + 0.5 * ns, edge + 1.5 * ns, edge + freeze_length + 0.5 * ns, edge + freeze_length + 1.5 * ns]
+        freeze_values += [0.0, 1.8, 1.8, 0.0]
+    freeze = np.interp(t, freeze_times, freeze_values)
+
+    # input reaches the sampled value 350 ns ahead and leaves for its read value 30 ns after the edge
+    input_times, input_values = [0.0], [holds[0][0]]
+    for edge, (sampled, final, *_) in zip(edges, holds):
+        input_times += [edge - 400 * ns, edge - 350 * ns, edge + 30 * ns, edge + 80 * ns]
+        input_values += [input_values[-1], sampled, sampled, final]
+    vin = np.interp(t, input_times, input_values)
+
+    # core follows the input except in a long hold, where it settles through the held value at 24 ns
+    core, pad = vin.copy(), vin + offset
+    slope = 0.2e-3 / ns
+    for edge, (sampled, final, pedestal, droop, error) in zip(edges, holds):
+        held = sampled + pedestal
+        window = (t >= edge) & (t < edge + 1075 * ns)
+        core[window] = np.interp(t[window], edge + np.array([0, 2, 50, 1000, 1075]) * ns,
+                                 [sampled, held - 22 * ns * slope, held + 26 * ns * slope, held + droop, held + droop])
+        if pad_follows_core:
+            pad[window] = core[window] + offset
+            continue
+        window = (t >= edge + 50 * ns) & (t < edge + 1075 * ns)
+        settled = held + offset + error
+        pad[window] = np.interp(t[window], edge + np.array([50, 900, 1000, 1075]) * ns,
+                                [held + 26 * ns * slope + offset, settled - 100 * ns * slope / 2, settled,
+                                 settled + 75 * ns * slope / 2])
+    return t, [clk, freeze, vin, pad, core]
+
+
+def run_pad(tmp_path, capsys, holds, *options, **record):
+    t, columns = pad_record(holds, **record)
+    write_columns(tmp_path / "testmode.txt", t, columns)
+    status = main(["--vdd", "1.8", "pad", str(tmp_path / "testmode.txt"), *options])
     printed = capsys.readouterr().out
-    assert "offset_mv = 0.5000" in printed
-    assert "pad_err_mv = 1.2000" in printed
-    assert "held_span_v = 0.8500" in printed
+    return status, printed, {name: float(value) for name, value in
+                             (line.split(" = ") for line in printed.splitlines() if " = " in line)}
 
 
-def test_command_line_pad_needs_a_zero_input_hold(tmp_path, capsys):
-    t = np.arange(0, 5e-6, 10e-9)
-    freeze = np.where((t > 2e-6) & (t < 3.1e-6), 1.8, 0.0)
-    write_columns(tmp_path / "pad.txt", t, [freeze, np.zeros_like(t), np.zeros_like(t)])
-    assert main(["--vdd", "1.8", "pad", str(tmp_path / "pad.txt")]) == 2
+# zero-input hold, then -0.5, 0 and +0.5 V held with the input moved to the far end
+PAD_HOLDS = [(0.0, 0.0, -2e-3, 0.1e-3, 0.0),
+             (-0.5, 0.5, -3e-3, -0.6e-3, 0.3e-3),
+             (0.0, 0.5, -2e-3, 0.4e-3, -1.2e-3),
+             (0.5, -0.5, -1e-3, 0.9e-3, 0.7e-3)]
+
+
+def test_pad_against_the_held_value_with_the_offset_removed(tmp_path, capsys):
+    status, printed, figures = run_pad(tmp_path, capsys, PAD_HOLDS, "--holds", "4")
+    assert status == 0, printed
+    assert figures["offset_mv"] == pytest.approx(0.5, abs=2e-4)
+    assert figures["pad_err_mv"] == pytest.approx(1.2, abs=2e-4)
+    assert figures["droop_mv"] == pytest.approx(0.9, abs=2e-4)
+    assert figures["held_span_v"] == pytest.approx(1.002, abs=2e-4)
+    for index, (sampled, final, pedestal, droop, error) in enumerate(PAD_HOLDS, 1):
+        assert figures[f"hold{index}_held_v"] == pytest.approx(sampled + pedestal, abs=2e-5)
+        assert figures[f"hold{index}_input_v"] == pytest.approx(final, abs=2e-5)
+        assert figures[f"hold{index}_droop_mv"] == pytest.approx(1e3 * droop, abs=2e-4)
+        assert figures[f"hold{index}_err_mv"] == pytest.approx(1e3 * error, abs=2e-4)
+
+
+@pytest.mark.parametrize("order", [[1, 2, 3], [3, 2, 1]])
+def test_pad_takes_the_worst_error_and_droop_in_either_order(tmp_path, capsys, order):
+    holds = [PAD_HOLDS[0]] + [PAD_HOLDS[index] for index in order]
+    holds[1] = holds[1][:3] + (-2.5e-3, 1.6e-3)
+    status, printed, figures = run_pad(tmp_path, capsys, holds)
+    assert status == 0, printed
+    assert figures["pad_err_mv"] == pytest.approx(1.6, abs=2e-4)
+    assert figures["droop_mv"] == pytest.approx(-2.5, abs=2e-4)
+
+
+def test_pad_counts_the_droop_of_the_core(tmp_path, capsys):
+    holds = [hold[:3] + (0.0 if index == 0 else -3e-3, 0.0) for index, hold in enumerate(PAD_HOLDS)]
+    status, printed, figures = run_pad(tmp_path, capsys, holds, pad_follows_core=True)
+    assert status == 0, printed
+    assert figures["offset_mv"] == pytest.approx(0.5, abs=2e-4)
+    assert figures["pad_err_mv"] == pytest.approx(3.0, abs=2e-4)
+    assert figures["pad_err_mv"] > 2
+
+
+def test_pad_refuses_bad_input(tmp_path, capsys):
+    assert main(["--vdd", "1.8", "pad", str(tmp_path / "none.txt")]) == 2
+    (tmp_path / "bad.txt").write_text("0 1 0 1 0 1 0 1 0 1\n1e-9 oops 1e-9 1 1e-9 1 1e-9 1 1e-9 1\n")
+    assert main(["--vdd", "1.8", "pad", str(tmp_path / "bad.txt")]) == 2
     assert "Error" in capsys.readouterr().out
+
+    # too few holds, for the default and for an asked count
+    assert run_pad(tmp_path, capsys, PAD_HOLDS[:1])[0] == 2
+    assert run_pad(tmp_path, capsys, PAD_HOLDS[:3], "--holds", "4")[0] == 2
+
+    # no hold at zero input, or two
+    assert run_pad(tmp_path, capsys, PAD_HOLDS[1:])[0] == 2
+    assert run_pad(tmp_path, capsys, PAD_HOLDS + [PAD_HOLDS[0]])[0] == 2
+
+    # a hold shorter than the read time
+    status, printed, _ = run_pad(tmp_path, capsys, PAD_HOLDS, freeze_length=950e-9)
+    assert status == 2 and "ends before the pad is read" in printed
 
 
 def held_record(error_after):
