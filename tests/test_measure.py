@@ -340,10 +340,12 @@ def test_pad_against_the_held_value_with_the_offset_removed(tmp_path, capsys):
         assert figures[f"hold{index}_err_mv"] == pytest.approx(1e3 * error, abs=2e-4)
 
 
-@pytest.mark.parametrize("order", [[1, 2, 3], [3, 2, 1]])
-def test_pad_takes_the_worst_error_and_droop_in_either_order(tmp_path, capsys, order):
-    holds = [PAD_HOLDS[0]] + [PAD_HOLDS[index] for index in order]
-    holds[1] = holds[1][:3] + (-2.5e-3, 1.6e-3)
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pad_takes_the_worst_error_and_droop_in_either_order(tmp_path, capsys, reverse):
+    droops_and_errors = [(-2.5e-3, 1.6e-3), (0.4e-3, -0.3e-3), (0.9e-3, -1.1e-3)]
+    if reverse:
+        droops_and_errors.reverse()
+    holds = [PAD_HOLDS[0]] + [hold[:3] + pair for hold, pair in zip(PAD_HOLDS[1:], droops_and_errors)]
     status, printed, figures = run_pad(tmp_path, capsys, holds)
     assert status == 0, printed
     assert figures["pad_err_mv"] == pytest.approx(1.6, abs=2e-4)
