@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BLOCKS := anitrak_hcap anitrak_rnet anitrak_switch anitrak_gm
 MERGED_BLOCKS := anitrak_gm anitrak_switch
 
-.PHONY: all seq layout layout-png sim test check crossed records clean
+.PHONY: all seq layout layout-png sim test check crossed nyquist records clean
 
 all: seq
 
@@ -66,6 +66,11 @@ test: seq layout check
 # crossed corners of the operating ranges, outside CI
 crossed: seq layout
 	$(SIGNOFF) run corners/anitrak_crossed.toml
+
+# SFDR at four tones across the first Nyquist zone and the hold-mode feedthrough, at the locked corners,
+# outside CI
+nyquist: seq layout
+	$(SIGNOFF) run corners/anitrak_nyquist.toml
 
 # Records too long for CI: SFDR across the first Nyquist zone and a long spectrum from the model, with
 # transistor points, and the datasheet's plots in doc/plots

@@ -182,3 +182,62 @@ unless a corner is named. Rows 20 to 29 name their own runs.
      - medium
      - One edge-triggered process on clk and freeze posts the phase and its time, and the stepping process acts only on what was posted (a level-sensitive first fix still left 1 ns between the simulators).
      - ``tests/test_model_sv.py`` runs a probe of three clock edges in both simulators and requires the switch 0.98 ns after each (it fails on the level-sensitive fix). ``seq`` prints the record's delay in each simulator.
+
+Hold-mode isolation
+-------------------
+
+The review of the delivered circuit at commit 9ddc234 found one mechanism behind three weaknesses. In hold the
+output stands still while the input keeps driving S through R_in, and G_mfb's 0.8 mA tail covers only about
+0.36 V of input-output difference at tt. Beyond that S moves, the R_fb current follows it, and the held output
+moves with that current through the hold amplifier's output impedance. SFDR fell under 60 dBc near 6 MHz (50.1 dBc
+at 9.84375 MHz, tt), hold-mode feedthrough of a full-scale tone was -51.5 dB at tt, and the core output wandered by
+up to 12.7 mV in a test-mode hold.
+
+Three levers were weighed before the change was built. G_mfb sized for the whole difference needs a tail near
+2.3 mA, and with G_mff at N = 1.5 about 4 mA more than the 8 mW row allows. More DC gain in the hold amplifier
+shrinks the output's response but leaves S moving, G_mfb clipping and A saturating, and it needs a third stage
+inside a loop whose margins are set. The change that was built is a shunt across S+ and S-, closed only while
+the track switch is open. In hold it ties S+ to S-, so the R_fb current is set by the held output alone, and the
+input sees the same 880 ohm differential load as in track. A new inverter in anitrak_clkgen makes its gate phase
+trkb from trk, so the shunt closes only after the track switch has opened and starts to open as it closes.
+
+The plan went to one reviewer who had no part in it, with the requirements and the plan alone. The plan then
+named a transmission gate of 20 um lvt nfet and 40 um lvt pfet. The findings are rows 34 to 38. The delivered
+shunt is two mirrored nfet_01v8_lvt devices of 80 um each (about 20 ohm at tt and 108 ohm at ss_cold, from the
+``switch_ron`` bench on the schematic). The pfet was left out because at S's 0.88 V it added a quarter of the
+conductance at tt for 3.6 times the gate load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 34
+     - The plan's shunt had 341 ohm at ss_cold against a 100 ohm target, because with its source at 0.88 V the body effect raises the lvt nfet's threshold to 0.81 V against 0.825 V of gate drive.
+     - high
+     - The shunt is four times wider and nfet only: 19.9 ohm at tt, 107.5 ohm at ss_cold and 13.1 ohm at ff_hot (``switch_ron``, schematic). ss_cold still misses 100 ohm, and the feedthrough row below shows it.
+     - ``switch_ron`` prints shunt_ohm at every corner. ``make nyquist``: feedthrough at every corner.
+   * - 35
+     - The local loop gives S 22 to 35 mS of differential conductance against the plan's shunt's 6 to 30 mS, so in hold G_mfb still clips and A still saturates, and the SFDR gain at ss_cold would be about 11 dB.
+     - high
+     - The wider shunt gives 100 mS at tt and 19 mS at ss_cold. Shorting A's outputs in hold as well, so that G_mfb never clips, was tried: SFDR at 9.84375 MHz rose from 56.2 to 60.5 dBc at ss_cold, but the feedthrough went from -63.1 to -59.5 dB at tt and from -60.2 to -50.7 dB at ss_cold, because the local loop's conductance was lost. It was not kept. The smaller G_mfb tail that the plan offered was dropped.
+     - ``make nyquist`` at every corner (datasheet). Design-time runs in doc/failures.rst.
+   * - 36
+     - The plan claimed that the wrong-way kick at the track edge goes, but the shunt does not change the sign or the saturation of A in hold.
+     - medium
+     - Measured, and not fixed. The kick is still 128 mV at ss_hot (``settle`` deck, schematic). A 100 ohm dummy and 40 um steering switches left it at 125 mV, so charge shared from Sigma is not its main part. The step of G_mff's current into the integrator at the track edge is the likely cause, not traced further.
+     - ``settle``: the step settles within the row at every corner. Pending row track_edge_kick.
+   * - 37
+     - The planted fault (shunt gates swapped) was not shown to kill the loop.
+     - medium
+     - With the gates swapped the shunt loads S in track, the track loop's crossing falls from 82 to 18 MHz at tt and the 1 V step takes 42.7 ns (schematic, design-time run), so the settling row catches it. The fault patches the schematic and the switch's layout script alike.
+     - ``[[fault]]`` tests/faults/shunt_on_track_phase.patch, fails spec:settle.
+   * - 38
+     - The plan listed the noise row among those that stay met at 319 uV, but its limit is 200 uV.
+     - low
+     - The noise row stays unmet against 200 uV. 319 uV at ff_hot is only the figure that this change must not worsen.
+     - ``noise`` in CI, out_of_reach in the locked file.

@@ -63,6 +63,46 @@ Fix: G_mfb now has a 0.8 mA tail and G_mff 1.2 mA (N stays 1.5), with the sinks 
 match. The ``sfdr`` bench then gave 65.4 to 75.6 dBc over the five corners, and whole-chip power at tt rose from
 6.8 to 7.8 mW. The plan had the tails at 0.67 and 1.0 mA.
 
+The held output still followed the input above 6 MHz
+-----------------------------------------------------
+
+The 0.8 mA tail only moved the knee. At commit 9ddc234 (core extracted, tt) SFDR was 81.0, 73.8, 53.2 and
+50.1 dBc at 2.34, 4.84, 7.34 and 9.84 MHz, hold-mode feedthrough of a full-scale tone was -51.5 dB, and a 1 V
+input step in the middle of a hold moved S by 348 mV and left 6.0 mV on the held output at the read.
+
+Fix: a shunt of two mirrored nfet_01v8_lvt devices across S+ and S-, closed by a late phase trkb while the
+track switch is open (doc/design_review.rst, rows 34 to 38). Design-time runs on the schematic at tt gave
+66.6 dBc at 9.84375 MHz with an 80 um shunt and -67.2 dB of feedthrough at 4.84375 MHz with the delivered 160 um
+one. The figures at every corner with the core extracted are in the datasheet (``make nyquist``).
+
+The first shunt was weak at ss_cold
+-----------------------------------
+
+The plan's transmission gate (20 um lvt nfet, 40 um lvt pfet) had 341 ohm at ss_cold, because with its source at
+S's 0.88 V the body effect lifts the nfet's threshold to within 15 mV of its gate drive, and the local loop's own
+22 to 35 mS then still carried most of the hold current. An 80 um nfet alone gave 200 ohm at ss_cold, and 80 um
+of pfet beside it 127 ohm. Fix: 160 um of nfet alone, 19.9 ohm at tt and 107.5 ohm at ss_cold (``switch_ron``,
+schematic). ss_cold stays the weak corner, with -61.7 dB of feedthrough at 9.84375 MHz (schematic, design-time run).
+
+Shorting A's outputs in hold cost feedthrough
+---------------------------------------------
+
+With the 80 um shunt, SFDR at 9.84375 MHz was 56.2 dBc at ss_cold, and its samples read 3 ns into the hold were
+already at 55.2 dBc, so most of it is made in track. A 10 um nfet across y+ and y- in hold, which keeps G_mfb
+balanced so that it never clips, raised the figure to 60.5 dBc but worsened the feedthrough from -63.1 to
+-59.5 dB at tt and from -60.2 to -50.7 dB at ss_cold, since the local loop no longer helped the shunt hold S. It
+was not kept (schematic, design-time runs of ``sfdr_high`` and ``feedthrough``).
+
+The test-pad figure cancelled the core's movement
+-------------------------------------------------
+
+The ``pad`` command compared the pad with the core output at the same instant, so the core output's wander
+through a long hold cancelled. On the row's definition (the pad 1 us after the sampling edge against the value
+that the next stage reads 24 ns after it, with held values at -0.5, 0 and +0.5 V and the input at the far end at
+the read) the circuit of commit 9ddc234 gave 6.15 mV at tt, 8.80 mV at ss_hot and 11.94 mV at ff_hot (core
+extracted, ``testmode`` bench at each corner). Fix: the hold shunt. On the schematic the row then gave 0.26 mV
+at tt and 0.55 mV at ss_cold (design-time runs). The CI figures are in the README.
+
 Hold amplifier margin inside the track loop, and its noise
 ----------------------------------------------------------
 
