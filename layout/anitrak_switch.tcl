@@ -1,4 +1,4 @@
-# anitrak_switch: track and steering switches, dummy load and MOS capacitors, + half left of x = 0
+# anitrak_switch: track and steering switches, dummy load, MOS capacitors and hold shunt, + half left of x = 0
 snap internal
 
 proc um {value} {
@@ -8,6 +8,9 @@ proc um {value} {
 proc rect {layer x1 y1 x2 y2} {
     if {$::mirror < 0} {
         lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2
+    }
+    if {$::flip_at ne ""} {
+        lassign [list [expr {2 * $::flip_at - $y2}] [expr {2 * $::flip_at - $y1}]] y1 y2
     }
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
@@ -28,6 +31,7 @@ proc place {name xc yc turn args} {
     switch $turn {
         rotate {rotate 90}
         flip {sideways}
+        half_turn {rotate 180}
     }
     lassign [box values] x1 y1 x2 y2
     set dx [expr {round($xc * 200) - ($x1 + $x2) / 2}]
@@ -50,6 +54,10 @@ set y_rc -14.5
 set x_ms 3.08
 set x_md 7.64
 set x_mc 20.0
+set y_sh -21.5
+set x_mh 5.0
+set mirror 1
+set flip_at {}
 
 # devices
 # The generator's w is per finger: 8 x 5 um and 2 x 5 um for the switches, 8 x 20 um for the capacitors.
@@ -65,6 +73,12 @@ place rd 0 $y_rd rotate \
     sky130::sky130_fd_pr__res_high_po_5p73 rd w 5.73 l 6.5 viagl 100 viagr 100
 place rc 0 $y_rc rotate \
     sky130::sky130_fd_pr__res_high_po_0p35 rc w 0.35 l 55 nx 2 viagl 100 viagr 100
+
+# hold shunt, 16 x 5 um each, XMhb a half turn of XMha about the pair's centre
+foreach {name sign turn} {mha -1 none mhb 1 half_turn} {
+    place $name [expr {$sign * $x_mh}] $y_sh $turn \
+        sky130::sky130_fd_pr__nfet_01v8_lvt $name w 5 l 0.15 nf 16 viagb 100 viagt 100
+}
 
 # One half of the wiring, drawn for the + side and mirrored for the - side. The resistor pair
 # is not mirrored, so the + side takes the upper bar and the - side the lower one.
@@ -123,11 +137,47 @@ proc half {bar} {
     via1 [expr {$xc + 17.73}] 21.1
 }
 
-set mirror 1
 half 1
 set mirror -1
 half -1
 set mirror 1
+
+# One half of the shunt's wiring, drawn for XMha and turned about the pair's centre for XMhb, so
+# every strap and via on sp has its twin on sn. trkb ties the gate bars on the outer sides and
+# crosses neither strap.
+proc shunt {} {
+    set xc [expr {-$::x_mh}]
+    set yc $::y_sh
+
+    # gate bars, outer tie
+    rect m1 [expr {$xc - 4.9}] [expr {$yc + 2.66}] 0 [expr {$yc + 2.89}]
+    rect m1 [expr {$xc - 4.9}] [expr {$yc - 2.89}] 0 [expr {$yc - 2.66}]
+    rect m1 [expr {$xc - 4.9}] [expr {$yc - 2.89}] [expr {$xc - 4.6}] [expr {$yc + 2.89}]
+
+    # sp strap over odd strips (XMha drain), sn strap over even strips
+    rect m2 [expr {$xc - 3.52}] [expr {$yc + 0.3}] 0 [expr {$yc + 2.1}]
+    rect m2 [expr {$xc - 4.0}] [expr {$yc - 2.1}] 0 [expr {$yc - 0.3}]
+    for {set k 0} {$k <= 16} {incr k} {
+        set sign [expr {$k % 2 ? 1 : -1}]
+        foreach dy {0.6 1.2 1.8} {
+            via1 [expr {$xc + ($k - 8) * 0.48}] [expr {$yc + $sign * $dy}]
+        }
+    }
+
+    # ring to the vss join on the axis
+    rect m1 [expr {$xc + 4.3}] [expr {$yc + 3.17}] 0 [expr {$yc + 3.4}]
+    rect m1 [expr {$xc + 4.3}] [expr {$yc - 3.4}] 0 [expr {$yc - 3.17}]
+}
+
+shunt
+set mirror -1
+set flip_at $y_sh
+shunt
+set mirror 1
+set flip_at {}
+
+# shunt ring up the axis to the resistor ring
+rect m1 -0.3 [expr {$y_sh + 3.17}] 0.3 -15.54
 
 # ports, in the schematic's order
 set port_index 0
@@ -140,8 +190,15 @@ pin xn m2 10.1 -1.7 10.5 -1.3
 pin trk m1 -0.15 26.7 0.15 27.2
 pin hld m2 -1.0 -4.5 1.0 -4.1
 pin vref m2 -1.0 -16.9 1.0 -16.5
+pin sp m2 -0.3 [expr {$y_sh + 0.3}] 0.3 [expr {$y_sh + 2.1}]
+pin sn m2 -0.3 [expr {$y_sh - 2.1}] 0.3 [expr {$y_sh - 0.3}]
+pin trkb m1 [expr {-$x_mh - 4.9}] [expr {$y_sh - 0.3}] [expr {-$x_mh - 4.6}] [expr {$y_sh + 0.3}]
 
+# Extracted with its hierarchy, the block got one device's share of a net's junction area plus the
+# net's whole area on another device (41.1 and 42.5 um2 on sp and sn, 27.9 drawn), so it is written flat.
 select top cell
+flatten anitrak_switch
+load anitrak_switch
 save anitrak_switch
 gds write anitrak_switch.gds
 quit -noprompt
