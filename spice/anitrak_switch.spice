@@ -17,6 +17,6 @@ XMcn vdd dn vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.
 * hold shunt across S, closed while the track switch is open
 * It keeps S still in hold, so the R_fb current and the held output stay put while the input moves.
 * A pfet beside it added a quarter of the conductance at tt for 3.6 times the gate load on trk.
-XMha sp trkb sn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=12.76 pd=84.64 ps=93.1 $ with XMhb 20 ohm at tt and 100 ohm at ss_cold, where the body effect leaves 0.1 V of drive over S
+XMha sp trkb sn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=12.76 pd=84.64 ps=93.1 $ with XMhb 20 ohm at tt and 108 ohm at ss_cold, where the body effect leaves 0.1 V of drive over S
 XMhb sn trkb sp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=12.76 pd=84.64 ps=93.1 $ mirror of XMha, so S+ and S- carry equal junctions
 .ends
