@@ -35,8 +35,12 @@ vsig zx 0 0.5
 rzp zx zp 50
 rzn zx zn 50
 
+* track phase: the hold tie across A's outputs open
+vtrkb trkbx 0 0
+rtrkb trkbx trkb 50
+
 * loops closed as at the level above
-xdut vdd 0 sp sn sp sn zp zn vref vcas ib cz cz anitrak_gm
+xdut vdd 0 sp sn sp sn zp zn vref vcas ib cz cz trkb anitrak_gm
 
 * G_mfb's share is the test current less what the resistors take. The degenerated sinks
 * moved by 0.02% of it in a schematic run at ss_cold, and they are left out.

@@ -5,6 +5,15 @@ load $cell
 select top cell
 expand
 
+# Flattened first: extracted with its generated devices as subcells, a block's nets carried up to half as
+# much junction area again as was drawn.
+flatten ${cell}_flat
+load ${cell}_flat
+cellname delete $cell
+cellname rename ${cell}_flat $cell
+load $cell
+select top cell
+
 extract do local
 extract no resistance
 extract do aliases

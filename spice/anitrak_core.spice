@@ -7,7 +7,7 @@
 
 Xbias vdd vss ibias vref vcas ibgm ibha ibtp ibtn anitrak_bias
 Xrnet inp inn rfp rfn sp sn vss anitrak_rnet
-Xgm vdd vss sp sn ssp ssn zp zn vref vcas ibgm czo czi anitrak_gm
+Xgm vdd vss sp sn ssp ssn zp zn vref vcas ibgm czo czi trkb anitrak_gm
 Xsw vdd vss zp zn xp xn trk hld vref sp sn trkb anitrak_switch
 Xhcap xp xn outp outn anitrak_hcap
 Xhamp vdd vss xsp xsn outp outn vcm ibha cho chi anitrak_hamp

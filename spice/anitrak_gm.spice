@@ -1,5 +1,5 @@
 * anitrak_gm
-.subckt anitrak_gm vdd vss sp sn ssp ssn zp zn vref vcas ib czo czi
+.subckt anitrak_gm vdd vss sp sn ssp ssn zp zn vref vcas ib czo czi trkb
 
 * bias references
 XMb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 20 uA in, 0.2 V overdrive for the low-headroom sinks
@@ -19,6 +19,10 @@ XMdn yb yb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=5 ad=4.64 as=9.28 pd=3
 XMxp ya yb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ cross-coupled, 0.8 of the diode, raises the differential gain to about 15
 XMxn yb ya vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ as XMxp
 XMat ta ib vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.2 $ 0.64 mA tail, 5 um fingers as XMb0
+* A's outputs tied in hold
+* With S shunted, A still saturated on the few tens of mV left across S, and leaving that state cost the
+* 1 V step 4 ns at ss_hot. Balanced, G_mfb and G_mff start each track phase from rest.
+XMyh ya trkb yb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ about 100 ohm against A's kilohms
 
 
 * feedback pair G_mfb, two units a side

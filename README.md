@@ -11,6 +11,11 @@ The currents sum at S and at Σ without a fold: at S the resistors, the G_mfb dr
 meet, and G_mff drives Σ through a pfet cascode straight above its nfet sinks. A folded output would need sinks of
 twice the slew current, which the 8 mW power row does not allow.
 
+In hold a shunt of lvt nfets ties S+ to S-, closed by a late phase trkb only while the track switch is open. The
+input keeps driving S through R_in while the output stands still, and without the shunt the difference current
+outran G_mfb's tail, moved S and pulled the held output through R_fb. With S held, the R_fb current is set by the
+held output alone, and the input sees the same 880 Ω differential load in hold as in track.
+
 The core (anitrak_rnet, anitrak_gm, anitrak_switch and anitrak_hcap) is drawn in Magic from the kit's generated
 devices by one short Tcl script per block under `layout/`: common-centroid hold capacitors with a ring of dummies,
 interdigitated resistors with dummies at the ends, and in the transconductor an A B B A input pair, G_mfb
@@ -21,13 +26,13 @@ configuration of its own with DRC, LVS and one row on the block alone.
 
 ```
  inp ─50Ω─ R_in+ ─┐                        ┌─ G_mfb ─► S±   (local loop)
- outn ───── R_fb+ ─┴─ S+ ─┐                 │
-                          ├─ A ─── y± ──────┤
- inn ─50Ω─ R_in− ─┐       │                 │
- outp ───── R_fb− ─┴─ S− ─┘                 └─ G_mff (1.5×) ─ Σ± ─┬─ SW (trk) ─ X± ─ hold amp ─ outp/outn (1 pF each)
-                                                                 └─ SD (hld) ─ dummy     C_H from X+ to outp, X− to outn
+ outn ───── R_fb+ ─┴─ S+ ─┬─┐               │
+                          │ ├─ A ─── y± ────┤
+ inn ─50Ω─ R_in− ─┐   SH ─┤ │               │
+ outp ───── R_fb− ─┴─ S− ─┴─┘               └─ G_mff (1.5×) ─ Σ± ─┬─ SW (trk) ─ X± ─ hold amp ─ outp/outn (1 pF each)
+                  (trkb)                                         └─ SD (hld) ─ dummy     C_H from X+ to outp, X− to outn
  outp/outn ─ test mux (tst) ─ test buffer ×2 ─ padp/padn (15 pF each)
- clk ─ clkgen (clk AND NOT freeze, phases trk/hld)      anitrak_seq (SystemVerilog): freeze, tst
+ clk ─ clkgen (clk AND NOT freeze, phases trk/hld, trkb one gate after trk)      anitrak_seq (SystemVerilog): freeze, tst
 ```
 
 ## Results
