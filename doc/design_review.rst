@@ -203,9 +203,11 @@ trkb from trk, so the shunt closes only after the track switch has opened and st
 
 The plan went to one reviewer who had no part in it, with the requirements and the plan alone. The plan then
 named a transmission gate of 20 um lvt nfet and 40 um lvt pfet. The findings are rows 34 to 38. The delivered
-shunt is two mirrored nfet_01v8_lvt devices of 80 um each (about 20 ohm at tt and 108 ohm at ss_cold, from the
-``switch_ron`` bench on the schematic). The pfet was left out because at S's 0.88 V it added a quarter of the
-conductance at tt for 3.6 times the gate load.
+shunt is two mirrored nfet_01v8_lvt devices of 80 um each, about 20 ohm at tt and 108 ohm at ss_cold (``switch_ron``
+bench on the schematic). The pfet was left out because at S's 0.88 V it added a quarter of the conductance at tt
+for 3.6 times the gate load. A 10 um lvt nfet in the transconductor, gated by the same trkb, ties A's outputs
+together in hold (row 35). The tie was added after the review, from the runs that row names, and no second
+reviewer has read it.
 
 .. list-table::
    :header-rows: 1
@@ -224,12 +226,12 @@ conductance at tt for 3.6 times the gate load.
    * - 35
      - The local loop gives S 22 to 35 mS of differential conductance against the plan's shunt's 6 to 30 mS, so in hold G_mfb still clips and A still saturates, and the SFDR gain at ss_cold would be about 11 dB.
      - high
-     - The wider shunt gives 100 mS at tt and 19 mS at ss_cold. Shorting A's outputs in hold as well, so that G_mfb never clips, was tried: SFDR at 9.84375 MHz rose from 56.2 to 60.5 dBc at ss_cold, but the feedthrough went from -63.1 to -59.5 dB at tt and from -60.2 to -50.7 dB at ss_cold, because the local loop's conductance was lost. It was not kept. The smaller G_mfb tail that the plan offered was dropped.
-     - ``make nyquist`` at every corner (datasheet). Design-time runs in doc/failures.rst.
+     - The wider shunt gives 100 mS at tt and 19 mS at ss_cold. A still saturated on what was left across S, and with the core extracted leaving that state cost the 1 V step 4.3 ns at ss_hot (20.36 ns against 16.02 ns without the shunt). A 10 um lvt nfet now ties A's outputs in hold from the same trkb, so G_mfb and G_mff rest balanced through the hold and never clip. The tie gives up the local loop's help in hold, so feedthrough at ss_cold is -55.1 dB with it against -61.7 dB without (design-time runs, doc/failures.rst). The smaller G_mfb tail that the plan offered was dropped.
+     - ``settle`` at every corner. ``make nyquist``: SFDR and feedthrough at every corner (datasheet).
    * - 36
      - The plan claimed that the wrong-way kick at the track edge goes, but the shunt does not change the sign or the saturation of A in hold.
      - medium
-     - Measured, and not fixed. The kick is still 128 mV at ss_hot (``settle`` deck, schematic). A 100 ohm dummy and 40 um steering switches left it at 125 mV, so charge shared from Sigma is not its main part. The step of G_mff's current into the integrator at the track edge is the likely cause, not traced further.
+     - Measured, and not fixed. With the shunt and the tie the kick is 104 mV at ss_hot (``settle`` deck, core extracted, design-time run) against 111 mV before. A 100 ohm dummy and 40 um steering switches left it unchanged, and with A balanced in hold G_mff starts from zero, so neither Sigma's charge nor G_mff's state is its main part. The likely cause is S jumping by about 0.14 V a side when the shunt opens on a full-scale difference, which steps the R_fb current into the hold amplifier's output before its loop responds. It was not traced further.
      - ``settle``: the step settles within the row at every corner. Pending row track_edge_kick.
    * - 37
      - The planted fault (shunt gates swapped) was not shown to kill the loop.

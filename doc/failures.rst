@@ -84,14 +84,26 @@ S's 0.88 V the body effect lifts the nfet's threshold to within 15 mV of its gat
 of pfet beside it 127 ohm. Fix: 160 um of nfet alone, 19.9 ohm at tt and 107.5 ohm at ss_cold (``switch_ron``,
 schematic). ss_cold stays the weak corner, with -61.7 dB of feedthrough at 9.84375 MHz (schematic, design-time run).
 
-Shorting A's outputs in hold cost feedthrough
----------------------------------------------
+The shunt alone slowed the step at ss_hot
+-----------------------------------------
 
 With the 80 um shunt, SFDR at 9.84375 MHz was 56.2 dBc at ss_cold, and its samples read 3 ns into the hold were
-already at 55.2 dBc, so most of it is made in track. A 10 um nfet across y+ and y- in hold, which keeps G_mfb
-balanced so that it never clips, raised the figure to 60.5 dBc but worsened the feedthrough from -63.1 to
+already at 55.2 dBc, so most of it is made in track. A 10 um nfet across A's outputs y+ and y- in hold, which keeps
+G_mfb balanced so that it never clips, raised the figure to 60.5 dBc but worsened the feedthrough from -63.1 to
 -59.5 dB at tt and from -60.2 to -50.7 dB at ss_cold, since the local loop no longer helped the shunt hold S. It
-was not kept (schematic, design-time runs of ``sfdr_high`` and ``feedthrough``).
+was first left out (schematic, design-time runs of ``sfdr_high`` and ``feedthrough``).
+
+With the transconductor extracted flat, the 1 V step then took 20.36 ns at ss_hot with the 160 um shunt against
+16.02 ns without it, a slow tail of about 0.5 mV from 16 to 30 ns after the track edge (``settle``, design-time
+runs). The schematic showed none of it (16.08 ns). Changing the edge of trkb (a weaker or stronger driver, the
+shunt on hld, the shunt opened from the ungated clock), removing the extracted coupling of S to the S sinks and of
+trkb to S, and a half-width shunt each left it at 20.3 to 20.5 ns. With the shunt present but never closed it was
+15.97 ns, so the state that the hold leaves behind sets it, and A still saturated on the tens of mV left across S.
+
+Fix: the 10 um tie across A's outputs, from the same trkb. The step then settled in 16.44 ns at ss_hot, the test
+pad gave 0.82 mV at ss_cold, and feedthrough at 9.84375 MHz was -65.2 dB at tt and -55.1 dB at ss_cold (core
+extracted, design-time runs with the tie added to the extracted netlist by hand before it was drawn). The
+feedthrough aim of -70 dB is missed at every corner (pending row feedthrough).
 
 The test-pad figure cancelled the core's movement
 -------------------------------------------------
@@ -293,6 +305,16 @@ the budget gives 4.18 mV. So the row is met by the fixed draw only, and it stays
 offset_margin until the G_mfb and G_mff pairs can grow without slowing the local loop. The change cost margin elsewhere: the track loop at
 ff_hot has 51.3 deg and settling at ss_hot takes 19.1 ns (design-time runs of the drawn core, commit 8322f4a), and
 the noise at tt rose to 268.8 uV.
+
+Extraction with the devices as subcells over-counted junctions
+--------------------------------------------------------------
+
+Extracted with the kit's generated devices kept as subcells, the drawn blocks' nets carried more junction area
+than was drawn: S+ and S- of the switch got 41.05 and 42.5 um2 against 27.85 um2, and the transconductor's devices
+1459 um2 in all against 1134 um2 extracted flat. The extra capacitance made every extracted figure pessimistic. The
+1 V step at ss_hot, for one, took 19.14 ns extracted the old way and 16.02 ns flat on the same circuit (the
+circuit of commit 9ddc234, design-time runs). Fix: ``layout/extract.tcl`` flattens each block before it extracts
+it, and the switch is written flat.
 
 A floating node in the reference divider
 ----------------------------------------
