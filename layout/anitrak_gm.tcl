@@ -79,6 +79,7 @@ device XMdp  pfet_01v8     8    0.25  5  1  ya   vdd  ya   vdd
 device XMdn  pfet_01v8     8    0.25  5  1  yb   vdd  yb   vdd
 device XMxp  pfet_01v8     8    0.25  4  1  yb   vdd  ya   vdd
 device XMxn  pfet_01v8     8    0.25  4  1  ya   vdd  yb   vdd
+device XMyh  nfet_01v8_lvt 5    0.15  2  1  trkb yb   ya   vss
 device XMat  nfet_01v8     5    0.5   64 2  ib   vss  ta   vss
 device XMtf  pfet_01v8_lvt 7.5  1     40 4  pb   vdd  tfb  vdd
 device XMfp  pfet_01v8_lvt 8    0.55  10 2  yb   tfb  sp   tfb
@@ -113,7 +114,7 @@ resistor XRb6 res_high_po_0p35 0.35 24   {dbs}
 # holds both pairs in 5-finger units with G_mfb in the middle, so both pairs share one centroid.
 set rows {}
 row {XMtz XMtf XMwt1 XMb3 XMb2 XMb5 XMwt2 XMtf XMtz}
-row {XMdp XMxp XMtz XMtf XMtf XMtz XMxn XMdn}
+row {XMdp XMxp XMtz XMtf XMyh XMtf XMtz XMxn XMdn}
 row {XDz XMzn XMzp XMzp XMfp XMfn XMfn XMfp XMzn XMzn XMzp XDz}
 row {XMw1 XMw2 XMczp XMczn XMw4 XMw3}
 row {XMat XMap XMan XMan XMap XMat}
@@ -193,6 +194,8 @@ proc mos {row instance name xc yc mirrored} {
     # riser slots, 0.9 um apart
     set order {S G D}
     if {$source ne $body} {set order {B S G D}}
+    # The hold tie's gate riser goes outside its body riser, which shields ya and yb from the trkb edge.
+    if {$gate eq "trkb"} {set order {G B S D}}
     if {$mirrored} {set order [lreverse $order]}
     set count [llength $order]
     foreach term $order {
@@ -213,9 +216,10 @@ proc mos {row instance name xc yc mirrored} {
     strap $row $drain $drains $at(D) [expr {$yc + 0.15}] [expr {$yc + $w / 2.0 - 0.15}]
 
     # Bars join the gate pads at both ends, which alone are under the metal1 area rule at short l.
+    # A unit narrower than its riser slots has its bars stretched out to the gate slot.
     # Under l = 0.26 um the generator alternates the contacts, so the top bar gets a via as well.
     set edge [expr {$kind eq "p" ? 0.32 : 0.275}]
-    set reach [expr {$nf * $pitch / 2.0 - 0.165}]
+    set reach [expr {max($nf * $pitch / 2.0 - 0.165, abs($at(G) - $xc) + 0.16)}]
     foreach side {-1 1} {
         set y [expr {$yc + $side * ($w / 2.0 + $edge)}]
         rect m1 [expr {$xc - $reach}] [expr {$y - 0.115}] [expr {$xc + $reach}] [expr {$y + 0.115}]
@@ -382,7 +386,7 @@ foreach net [array names spine] {
 
 # ports, in the schematic's order
 set index 0
-foreach net {vdd vss sp sn ssp ssn zp zn vref vcas ib czo czi} {
+foreach net {vdd vss sp sn ssp ssn zp zn vref vcas ib czo czi trkb} {
     if {[info exists spine($net)]} {
         set x $spine($net)
         set y [expr {[tcl::mathfunc::max {*}$levels($net)] + 0.25}]
