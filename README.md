@@ -90,13 +90,14 @@ Each drawn block is also signed off alone in the same CI run:
 
 The capacitor and resistor rows see no mismatch (signoff samples mismatch only where a row asks for it), so they
 guard the drawing: a capacitor unit on the wrong side or a resistor bar of the wrong size moves them by far more.
-Four faults are planted, each a patch that signoff applies to a copy (`tests/faults/`):
+Five faults are planted, each a patch that signoff applies to a copy (`tests/faults/`):
 
 | Fault | Caught by |
 |---|---|
 | one hold-capacitor unit wired to the other side | LVS in `signoff/anitrak_hcap.toml` |
 | the G_mff tail doubled, in schematic and layout alike | the power row |
 | the transconductor's bias mirror given its neighbour's half-width line, so every tail in anitrak_gm runs at half current | the settling row (25.7 ns at tt) |
+| the hold shunt's gates on trk instead of trkb, in schematic and layout alike, so the shunt closes in track | the settling row (47.3 ns at tt, design-time run with the core extracted) |
 | the sequencer's freeze compared with RUN_PERIODS where RUN_PERIODS - 1 is meant, so the 65th sample is held | the sequencer's bench in Icarus |
 
 The bias-mirror fault moves the model: on a patched copy the model bench extracts a slew rate of 0.18 V/ns
@@ -163,7 +164,8 @@ command come with the machine; Python packages are installed by `.ci/run` from
     make sim     # the whole track-and-hold at typical, core drawn: function, SFDR, noise, settling and power
     make test    # what CI runs: layouts, measurement tests, signoff run on every configuration, the open items
 
-Both build the layouts first (`make layout`, a few seconds). `make crossed` runs the crossed corners,
+Both build the layouts first (`make layout`, a few seconds). `make crossed` runs the crossed corners, `make nyquist` the SFDR at four tones across the first
+Nyquist zone and the hold-mode feedthrough at the locked corners,
 `make records` runs the model's records and renews the datasheet's plots (about 10 minutes), and `make layout-png`
 renews the pictures of the drawn blocks.
 
@@ -184,6 +186,6 @@ which `make test` prints. The project writes no checks of its own for what `sign
 | `anitrak_measure/` | coherent FFT, settling, noise integration and loop gain, in Python |
 | `rtl/` | the test-mode sequencer `anitrak_seq` |
 | `signoff/` | the locked limits, the whole circuit's configuration, one configuration per drawn block, the pending list |
-| `corners/` | the crossed corners, a configuration of the project's own that CI does not run |
+| `corners/` | the crossed corners and the first Nyquist zone, configurations of the project's own that CI does not run |
 | `tests/` | tests of the measurement code, the model's parameter extraction and the finger merge, and the planted faults |
 | `doc/` | design review table, failure notes, and the noise and power budgets |
