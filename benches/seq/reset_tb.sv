@@ -64,9 +64,10 @@ module reset_tb;
         #((2 * FRAME_PERIODS + 10) * CLOCK_NS);
 
         // reset again in a long hold, test_en staying high through it and its release
+        // A reset that misses the long hold leaves that case unchecked, so the bench stops with an error.
         for (int period = 0; period < FRAME_PERIODS && freeze !== 1'b1; period++) @(negedge clk);
-        if (freeze !== 1'b1) $display("no long hold to reset in");
         #(5 * CLOCK_NS + 31.1);
+        if (freeze !== 1'b1) $fatal(1, "no long hold to reset in at %0.3f ns", $realtime);
         rst_n = 1'b0;
         #(3 * CLOCK_NS);
         rst_n = 1'b1;
