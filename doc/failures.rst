@@ -166,12 +166,10 @@ more than that at every corner. The attempts so far, all with N = 1.5:
 The 6.5 pF attempt ran at tt, ss_hot and ff_hot only. It took 6% off the noise but left 0.8 ns of settling margin
 at ss_hot (19.2 ns), so C_H stays at 5.5 pF.
 
-Those attempts scaled current and C_H. A second pass started from a measured budget (``doc/noise.rst``): a
-per-device split of the ``noise`` bench's deck in two bands, the density of each group at 10 MHz and the loop's
-noise bandwidth. It showed that no device dominates, that the transconductor, the hold amplifier and the
-resistors each give 110 to 210 uV, and that more than half of the noise power lies above 200 MHz, where the hold
-amplifier's own noise reaches the output with a gain near one. Three attempts followed, all at C_H = 5.5 pF and
-N = 1.5, each run with ``signoff sim ... --schematic`` at tt and at the other locked corners:
+Those attempts scaled current and C_H. A second pass started from a per-device split of the ``noise`` bench's
+deck in two bands, which showed that no single device dominated and that more than half of the noise power lay
+above 200 MHz. Three attempts followed, all at C_H = 5.5 pF and N = 1.5, each run with ``signoff sim ...
+--schematic`` at tt and at the other locked corners:
 
 .. list-table::
    :header-rows: 1
@@ -199,11 +197,19 @@ N = 1.5, each run with ``signoff sim ... --schematic`` at tt and at the other lo
      - rejected: the hold amplifier's loop through C_H fell to 45.1 deg at ss with low passives and 48.6 deg at
        sf_cold (``make crossed``)
 
-So the design keeps attempt 2. The budget shows why the row stays open: for 180 uV at ff_hot the transconductor
-and the hold amplifier must each lose about three quarters of their noise power, which at their present excess
-noise takes about four times their current, far beyond the 8 mW power row. Degeneration helped only where a
-node had headroom to spare (S at 0.9 V), because Sigma and X sit at 0.5 V and the hold amplifier's first stage
-drives the output nfet's gate.
+So the design keeps attempt 2 alone. The third attempt's hold amplifier change went in with commit 1bf0fb7 and
+was taken back in commit 5c6af6b, as the noise row's ``out_of_reach`` records in ``signoff/anitrak.limits.toml``
+also state. Degeneration helped only where a node had headroom to spare (S at 0.9 V), because Sigma and X sit at
+0.5 V and the hold amplifier's first stage drives the output nfet's gate.
+
+A split of the delivered circuit (``doc/noise.rst``, commit 63b1bce on the schematic) shows why the row stays open.
+The track loop's noise bandwidth is 394 MHz at tt and 436 MHz at ff_hot, three times that of a first-order loop
+with the same effective N (1.22 and 1.09). Above about 250 MHz the current that G_mff drives through C_H lands on
+the hold amplifier's closed-loop output impedance, and the loop gain stops falling at 0.3 to 0.4. With the hold
+amplifier replaced by a noiseless ideal one, the rest of the circuit still gives 212.6 uV at ff_hot, and a
+first-order transfer at today's densities would give 194.9 uV. So the density at 10 MHz must fall as well, and 86%
+of its power at tt comes from the transconductor, whose noise currents fall only with more g_m and so more
+current, while the circuit already takes 7.80 mW of the 8 mW power row (CI of commit 047179e).
 
 The track switch dropped 36 mV at ss_hot
 ----------------------------------------
