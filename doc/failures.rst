@@ -214,11 +214,11 @@ was taken back in commit 5c6af6b, as the noise row's ``out_of_reach`` records in
 also state. Degeneration helped only where a node had headroom to spare (S at 0.9 V), because Sigma and X sit at
 0.5 V and the hold amplifier's first stage drives the output nfet's gate.
 
-A split of the delivered circuit (``doc/noise.rst``, commit 63b1bce on the schematic) shows why the row stays open.
+A split of the delivered circuit (``doc/noise.rst``, commit c0f4203 on the schematic) shows why the row stays open.
 The track loop's noise bandwidth is 394 MHz at tt and 436 MHz at ff_hot, three times that of a first-order loop
 with the same effective N (1.22 and 1.09). Above about 250 MHz the current that G_mff drives through C_H lands on
 the hold amplifier's closed-loop output impedance, and the loop gain stops falling at 0.3 to 0.4. With the hold
-amplifier replaced by a noiseless ideal one, the rest of the circuit still gives 212.6 uV at ff_hot, and a
+amplifier replaced by a noiseless ideal one, the rest of the circuit still gives 212.7 uV at ff_hot, and a
 first-order transfer at today's densities would give 194.9 uV. So the density at 10 MHz must fall as well, and 86%
 of its power at tt comes from the transconductor, whose noise currents fall only with more g_m and so more
 current, while the circuit already takes 7.80 mW of the 8 mW power row (CI of commit 047179e).

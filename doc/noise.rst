@@ -6,9 +6,9 @@ The output noise row is an estimate: the differential output noise of a ``.noise
 200 uV at every corner. The design misses it at every corner. This page explains where the noise comes from in the
 delivered circuit, how it splits over the blocks, and why three attempts at constant power did not close it.
 
-Every figure on this page whose run is not named otherwise comes from commit 63b1bce (the circuit with the hold
-shunt) with every block on its schematic, at tt and at ff_hot, the worst corner. The ``noise`` bench
-(``signoff sim signoff/anitrak.toml noise --corner CORNER --schematic``) gives:
+Every figure on this page whose run is not named otherwise comes from commit c0f4203 (the circuit with the hold
+shunt across S and the hold tie across A's outputs) with every block on its schematic, at tt and at ff_hot, the
+worst corner. The ``noise`` bench (``signoff sim signoff/anitrak.toml noise --corner CORNER --schematic``) gives:
 
 .. list-table::
    :header-rows: 1
@@ -22,20 +22,20 @@ shunt) with every block on its schematic, at tt and at ff_hot, the worst corner.
      - Estimate
    * - tt
      - 14.06 nV/rtHz
-     - 176.4 uV
-     - 279.2 uV
+     - 176.5 uV
+     - 279.0 uV
      - 5.50 pF
      - 38.8 uV
-     - 281.9 uV
+     - 281.7 uV
    * - ff_hot
      - 15.52 nV/rtHz
-     - 228.6 uV
-     - 324.0 uV
+     - 228.8 uV
+     - 323.9 uV
      - 4.86 pF
      - 47.6 uV
-     - 327.5 uV
+     - 327.4 uV
 
-The shunt works in hold only. Without it (commit ce994f0, same bench at tt) the estimate was 280.7 uV.
+The shunt and the tie work in hold only. Without them (commit ce994f0, same bench at tt) the estimate was 280.7 uV.
 
 Why the noise bandwidth is wide
 -------------------------------
@@ -51,7 +51,7 @@ against 82 and 94 MHz in the ``loop`` bench.
 
 We measure the actual noise bandwidth as the track noise over the density at 10 MHz, squared. It is 394 MHz at tt
 and 436 MHz at ff_hot, three times the first-order value, because the loop gain stops falling. At tt ``|T|`` is
-0.41 at 250 MHz, 0.36 at 400 MHz and 0.38 at 700 MHz, and at ff_hot 0.42, 0.32 and 0.25. At those frequencies
+0.41 at 250 MHz, 0.36 at 400 MHz and 0.38 at 700 MHz, and at ff_hot 0.42, 0.32 and 0.24. At those frequencies
 C_H is no longer the load that G_mff's current sees. The current passes through C_H and lands on the hold
 amplifier's closed-loop output impedance, and T approaches N Z_out / R_fb, which is about 0.3. The output stage
 sets that impedance once the Miller capacitors close its gates to the output, at about 1/(g_mN + g_mP), which the
@@ -80,10 +80,10 @@ earlier split used that sweep, and it lost the top of the band.
 Every device of every block was assigned to a group. ngspice reports MOSFETs as ``onoise_total.m.<path>`` and
 resistors as ``onoise_total_r.<path>`` (the bench's own resistors as ``onoise_total_<name>``). The per-device
 totals add up in power to ngspice's own total of each sweep without any scaling, and the three sweeps add up to
-279.1 uV at tt and 323.8 uV at ff_hot, against the bench's 279.2 and 324.0 uV (the bench integrates the same
+278.9 uV at tt and 323.7 uV at ff_hot, against the bench's 279.0 and 323.9 uV (the bench integrates the same
 spectrum by trapezoids). All figures are differential at the output.
 
-.. list-table:: Groups at tt (track noise 279.1 uV)
+.. list-table:: Groups at tt (track noise 278.9 uV)
    :header-rows: 1
 
    * - Group
@@ -93,19 +93,19 @@ spectrum by trapezoids). All figures are differential at the output.
      - Total
    * - transconductor (anitrak_gm)
      - 13.03 nV/rtHz
-     - 154.1 uV
-     - 155.8 uV
-     - 219.1 uV
+     - 154.2 uV
+     - 155.4 uV
+     - 218.9 uV
    * - hold amplifier (anitrak_hamp)
      - 0.51 nV/rtHz
      - 56.2 uV
-     - 136.8 uV
-     - 147.9 uV
+     - 136.7 uV
+     - 147.8 uV
    * - R_in, R_fb (anitrak_rnet) and the 50 ohm sources
      - 5.25 nV/rtHz
      - 64.9 uV
-     - 61.7 uV
-     - 89.5 uV
+     - 61.5 uV
+     - 89.4 uV
    * - switch and hold shunt (anitrak_switch)
      - 0.02 nV/rtHz
      - 0.7 uV
@@ -115,14 +115,14 @@ spectrum by trapezoids). All figures are differential at the output.
      - 0.00 nV/rtHz
      - 0.0 uV
      - 0.0 uV
-     - 0.02 uV
+     - 0.04 uV
    * - all
      - 14.06 nV/rtHz
-     - 176.4 uV
-     - 216.3 uV
-     - 279.1 uV
+     - 176.5 uV
+     - 216.0 uV
+     - 278.9 uV
 
-.. list-table:: Groups at ff_hot (track noise 323.8 uV)
+.. list-table:: Groups at ff_hot (track noise 323.7 uV)
    :header-rows: 1
 
    * - Group
@@ -132,18 +132,18 @@ spectrum by trapezoids). All figures are differential at the output.
      - Total
    * - transconductor (anitrak_gm)
      - 14.41 nV/rtHz
-     - 196.2 uV
-     - 148.7 uV
-     - 246.2 uV
+     - 196.4 uV
+     - 148.4 uV
+     - 246.1 uV
    * - hold amplifier (anitrak_hamp)
      - 0.62 nV/rtHz
-     - 84.7 uV
-     - 164.1 uV
+     - 84.8 uV
+     - 164.0 uV
      - 184.6 uV
    * - R_in, R_fb (anitrak_rnet) and the 50 ohm sources
      - 5.73 nV/rtHz
-     - 81.4 uV
-     - 58.8 uV
+     - 81.5 uV
+     - 58.7 uV
      - 100.4 uV
    * - switch and hold shunt (anitrak_switch)
      - 0.05 nV/rtHz
@@ -154,22 +154,22 @@ spectrum by trapezoids). All figures are differential at the output.
      - 0.00 nV/rtHz
      - 0.0 uV
      - 0.0 uV
-     - 0.04 uV
+     - 0.06 uV
    * - all
      - 15.52 nV/rtHz
-     - 228.7 uV
-     - 229.3 uV
-     - 323.8 uV
+     - 228.9 uV
+     - 228.9 uV
+     - 323.7 uV
 
 The last group is silent because the bias noise is common to both sides and the test path is powered down. The
 hold capacitors have no noise source in ``.noise``. Their part is the kT/C term.
 
-A's input pair (XMap and XMan) is the largest single source, with 86 uV per device at tt and 109 uV at ff_hot,
+A's input pair (XMap and XMan) is the largest single source, with 86.1 uV per device at tt and 108.5 uV at ff_hot,
 mostly below 200 MHz. Next come the fixed Sigma sinks XMkp and XMkn (65 and 71 uV per device), the hold
 amplifier's input pair XM1 and XM2 (59 and 76 uV, mostly above 200 MHz) and the degenerated S sinks XMsp and XMsn
-(58 and 50 uV). In the hold amplifier the output nfets follow with 41 and 50 uV, the nulling resistors of the
+(57 and 50 uV). In the hold amplifier the output nfets follow with 41 and 50 uV, the nulling resistors of the
 larger Miller capacitors with 36 and 43 uV and the first-stage sinks with 32 and 42 uV. The four input resistor
-units give 62.6 uV at tt and 69.3 uV at ff_hot, the four feedback units 60.3 and 68.4 uV, and the two 50 ohm
+units give 62.6 uV at tt and 69.2 uV at ff_hot, the four feedback units 60.3 and 68.4 uV, and the two 50 ohm
 sources 21.1 and 24.6 uV.
 
 What it would take
@@ -179,7 +179,7 @@ Two design-time figures show how much of the excess comes from the loop's shape 
 
 With the hold amplifier replaced by a noiseless ideal one (a design-time copy of the deck in which anitrak_hamp is
 a voltage-controlled source of gain 5000 a side about vcm), the rest of the circuit gives an estimate of 170.5 uV
-at tt and 212.6 uV at ff_hot, with noise bandwidths of 141 and 179 MHz. A first-order transfer at today's densities
+at tt and 212.7 uV at ff_hot, with noise bandwidths of 141 and 179 MHz. A first-order transfer at today's densities
 at 10 MHz, with the noise bandwidths of 126 and 148 MHz found above, gives 162.5 uV at tt and 194.9 uV at ff_hot
 (kT/C included).
 
