@@ -11,10 +11,12 @@ The currents sum at S and at Σ without a fold: at S the resistors, the G_mfb dr
 meet, and G_mff drives Σ through a pfet cascode straight above its nfet sinks. A folded output would need sinks of
 twice the slew current, which the 8 mW power row does not allow.
 
-In hold a shunt of lvt nfets ties S+ to S-, closed by a late phase trkb only while the track switch is open. The
-input keeps driving S through R_in while the output stands still, and without the shunt the difference current
-outran G_mfb's tail, moved S and pulled the held output through R_fb. With S held, the R_fb current is set by the
-held output alone, and the input sees the same 880 Ω differential load in hold as in track.
+In hold a shunt of lvt nfets ties S+ to S-, closed by a late phase trkb only while the track switch is open, and a
+small lvt nfet on the same phase ties A's outputs together. The input keeps driving S through R_in while the output
+stands still, and without the shunt the difference current outran G_mfb's tail, moved S and pulled the held output
+through R_fb. With S held, the R_fb current is set by the held output alone, and the input sees the same 880 Ω
+differential load in hold as in track. With A's outputs tied, G_mfb and G_mff rest balanced through the hold, and
+each track phase starts from rest.
 
 The core (anitrak_rnet, anitrak_gm, anitrak_switch and anitrak_hcap) is drawn in Magic from the kit's generated
 devices by one short Tcl script per block under `layout/`: common-centroid hold capacitors with a ring of dummies,

@@ -2,22 +2,23 @@
 
 anitrak is a differential closed-loop track-and-hold for the IF chain of an FMCW radar receiver, in SKY130. It
 samples at 20 MS/s from a 1.7 to 1.9 V supply between -40 and 125 C, takes 1 Vpp differential at its pins, and
-drives a 1 pF next stage. The input and feedback resistors turn the input and the output into currents at a
-summing node S. A local loop (error amplifier A and feedback pair G_mfb) holds S still, and a replica pair G_mff,
-1.5 times larger, pushes the same current through an nfet switch into a Miller integrator whose integrating
-capacitors are the hold capacitors. In hold the switch steers that current into a dummy load. A production test
-mode, run by the SystemVerilog sequencer `anitrak_seq`, holds every 64th sample for 1.075 us and routes it to a
-pad, so that a slow tester sub-samples a coherent record.
+drives a 1 pF next stage. The input and feedback resistors turn the input and the output into currents at a summing
+node S. A local loop (error amplifier A and feedback pair G_mfb) holds S still, and a replica pair G_mff, 1.5 times
+larger, pushes the same current through an nfet switch into a Miller integrator whose integrating capacitors are
+the hold capacitors. In hold the switch steers that current into a dummy load, a shunt ties S+ to S-, and a tie
+across A's outputs keeps G_mfb and G_mff balanced, so the held output does not follow the input through the
+feedback resistors. A production test mode, run by the SystemVerilog sequencer `anitrak_seq`, holds every 64th
+sample for 1.075 us and routes it to a pad, so that a slow tester sub-samples a coherent record.
 
 ```
  inp ─50Ω─ R_in+ ─┐                        ┌─ G_mfb ─► S±   (local loop)
- outn ───── R_fb+ ─┴─ S+ ─┐                 │
-                          ├─ A ─── y± ──────┤
- inn ─50Ω─ R_in− ─┐       │                 │
- outp ───── R_fb− ─┴─ S− ─┘                 └─ G_mff (1.5×) ─ Σ± ─┬─ SW (trk) ─ X± ─ hold amp ─ outp/outn (1 pF each)
-                                                                 └─ SD (hld) ─ dummy     C_H from X+ to outp, X− to outn
+ outn ───── R_fb+ ─┴─ S+ ─┬─┐               │
+                          │ ├─ A ─── y± ────┤
+ inn ─50Ω─ R_in− ─┐   SH ─┤ │               │
+ outp ───── R_fb− ─┴─ S− ─┴─┘               └─ G_mff (1.5×) ─ Σ± ─┬─ SW (trk) ─ X± ─ hold amp ─ outp/outn (1 pF each)
+                  (trkb)                                         └─ SD (hld) ─ dummy     C_H from X+ to outp, X− to outn
  outp/outn ─ test mux (tst) ─ test buffer ×2 ─ padp/padn (15 pF each)
- clk ─ clkgen (clk AND NOT freeze, phases trk/hld)      anitrak_seq (SystemVerilog): freeze, tst
+ clk ─ clkgen (clk AND NOT freeze, phases trk/hld, trkb one gate after trk)      anitrak_seq (SystemVerilog): freeze, tst
 ```
 
 ## Pins
@@ -123,8 +124,10 @@ Unless a line says otherwise these come from the model bench at tt with the core
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figure is an
 estimate: the track-mode output noise from `.noise`, integrated to 1 GHz, plus 2kT/C_H for the hold capacitors.
-The hold amplifier dominates above the track loop's crossing (181 uV of the 266 uV of track noise lies below
-200 MHz). See `doc/noise.rst` for the per-device split.
+The loop's noise bandwidth is about 400 MHz, not the 126 to 148 MHz of a first-order loop, because above a few
+hundred MHz the hold amplifier's output impedance exceeds C_H's and the track loop's gain flattens near 0.3. On
+the schematic at tt, 176.5 uV of the 279.0 uV of track noise lies below 200 MHz (commit c0f4203). See
+`doc/noise.rst` for the per-device split.
 
 ![Track-mode noise density](plots/noise_density.png)
 
@@ -134,38 +137,33 @@ The hold amplifier dominates above the track loop's crossing (181 uV of the 266 
 
 ### Linearity against frequency
 
-The held-sample SFDR falls with frequency because in hold the input keeps driving S while the output stands
-still. Once the difference exceeds what the G_mfb tail can carry (0.36 V at tt), S moves and the feedback resistors
-pull on the held output, mostly as a third harmonic. At 9.84375 MHz the difference reaches 0.68 V.
+In hold the input keeps driving S while the output stands still. The hold shunt ties S+ to S- and the hold tie
+ties A's outputs together, so the R_fb current, and with it the held output, no longer follows the input. What is
+left of the third harmonic is made in track, where each track phase must take a full-scale step between samples
+(up to 0.76 V at 4.84375 MHz and 1.0 V at 9.84375 MHz) and settle it in 25 ns.
 
-The model, fed a 0.5 V tone, gives these figures at tt (`make records` on commit 7c667b4); the
-transistor points are the `sfdr` deck at each frequency, with the core extracted.
+SFDR of 128 coherent held samples of a 1 Vpp tone, core extracted, from `make nyquist` (commit c0f4203):
 
-| Input (MHz) | Transistors (dBc) | Model, noise off (dBc) | Model with its noise (dBc) |
-|---|---|---|---|
-| 0.47 to 4.22 (7 tones) | | 90.7 to 91.9 | 74.2 |
-| 2.34375 | 81.0 | 90.8 | 74.2 |
-| 4.84375 | 73.8 | 74.6 | 68.8 |
-| 5.47 to 6.72 (3 tones) | | 63.2 to 56.2 | 64.5 to 57.0 |
-| 7.34375 | 53.2 | 54.6 | 54.8 |
-| 7.97 to 9.22 (3 tones) | | 53.5 to 52.0 | 53.3 to 52.0 |
-| 9.84375 | 50.1 | 51.5 | 51.7 |
+| Input (MHz) | tt | ss_hot | ss_cold | ff_cold | ff_hot | Worst |
+|---|---|---|---|---|---|---|
+| 2.34375 | 76.6 | 76.1 | 71.7 | 76.3 | 75.3 | 71.7 dBc |
+| 4.84375 | 73.0 | 72.7 | 65.9 | 72.8 | 69.3 | 65.9 dBc |
+| 7.34375 | 69.3 | 71.0 | 62.0 | 69.7 | 65.6 | 62.0 dBc |
+| 9.84375 | 65.5 | 67.9 | **58.6** | 66.8 | 63.1 | **58.6 dBc**, under 60 dBc |
 
-Where G_mfb runs out of current (from about 4.8 MHz at tt) the model follows the transistors within 1.4 dB. Below
-that the transistors show a third harmonic near -81 dBc that the model does not carry, so there the model's
-quiet SFDR is about 10 dB too good; with its noise, a 128-sample record is limited near 74 dBc anyway.
+Before the shunt and the tie (commit 9ddc234, tt) the same tones gave 81.0, 73.8, 53.2 and 50.1 dBc, so the
+change costs about 4 dB at 2.34375 MHz, where the clipped hold did not yet matter, and gains 16 dB at 7.34375 MHz.
+ss_cold is the weak corner, because the step between samples settles slowest there.
 
-At the other corners the transistors give 68.3 dBc (ss_hot) and 64.0 dBc (ff_hot) at 4.84375 MHz (model bench,
-commit d8b488d), and 51.7 to 49.3 dBc at 9.84375 MHz (CI of commit 047179e).
+Hold-mode feedthrough of a full-scale tone, the output's tone over the input's in a long hold, same run:
 
-![SFDR against frequency](plots/sfdr_vs_frequency.png)
+| Tone (MHz) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 4.84375 | -65.5 dB | -57.5 dB | -55.6 dB | -71.7 dB | -64.2 dB |
+| 9.84375 | -65.2 dB | -57.2 dB | -55.1 dB | -71.5 dB | -64.0 dB |
 
-![Spectrum, 4.84375 MHz](plots/spectrum_4m84.png)
-
-A 4096-sample record of the model with its noise at 4.8486 MHz (993 cycles) gives 73.95 dBc SFDR and 62.3 dB
-SNR (`make records`, same run), the SNR set by the 269 uV noise estimate.
-
-![Model, long record](plots/long_spectrum.png)
+The aim was -70 dB. The shunt's resistance sets what is left, and at the slow corners the body effect leaves its
+lvt devices about 0.1 V of gate drive at S's 0.88 V (108 ohm at ss_cold).
 
 ## Test mode
 
