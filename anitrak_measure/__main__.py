@@ -218,9 +218,12 @@ def cmd_model_params(args):
     vdd = _vdd(args)
     dc = waveform.read_wrdata(str(folder / "dc.txt"), ["vin", "out"])
     params = model_params.static_transfer(dc["vin"], dc["out"])
+    steps = waveform.read_wrdata(str(folder / "step.txt"), ["clk", "vin", "out"])
+    params.update(model_params.step_deck(steps["x"], steps["clk"], steps["vin"], steps["out"], vdd,
+                                         params["gain"]))
     hold = waveform.read_wrdata(str(folder / "hold.txt"), ["clk", "vin", "out"])
     params.update(model_params.hold_deck(hold["x"], hold["clk"], hold["vin"], hold["out"], vdd,
-                                         params["gain"], params["offset_v"]))
+                                         params["gain"], params["offset_v"], params["tau_per_v2"]))
     step = waveform.read_wrdata(str(folder / "settle.txt"), ["out", "xcm"])
     params["slew_v_per_ns"] = model_params.slew_rate(step["x"], step["out"], args.step_start)
     pad = waveform.read_wrdata(str(folder / "pad.txt"), ["out", "pad"])
@@ -229,7 +232,8 @@ def cmd_model_params(args):
 
     # figures of the runs that are not parameters go to the log only
     shown = {name: value for name, value in params.items()
-             if not name.startswith(("feedthrough_4", "feedthrough_9", "hold_fit", "ramp_fit"))}
+             if not name.startswith(("feedthrough_4", "feedthrough_9", "hold_fit", "ramp_fit", "residue_fit",
+                                     "delay_fit"))}
     with open(folder / args.out, "w") as file:
         for name, value in shown.items():
             file.write(f"{name} = {value:.9g}\n")

@@ -96,6 +96,9 @@ def hold_error(difference, slope_v_per_ns, feedthrough, feedthrough_ns, knee, wi
 
 
 HOLD_NAMES = ("feedthrough", "feedthrough_ns", "clip_knee_v", "clip_width_v", "clip_gain", "clip_gain_ns")
+# knee, width, gain and rate gain of a clip that is off
+CLIP_OFF = (1.0, 0.02, 0.0, 0.0)
+CLIP_GAIN_NEEDED = 0.1
 
 
 def fit_hold_error(sweep, ramps):
@@ -123,10 +126,23 @@ def fit_hold_error(sweep, ramps):
     start = [0.0, 0.0, 0.3, 0.02, 0.01, 0.0]
     bounds = ([-0.1, -1.0, 0.0, 1e-3, 0.0, -1.0], [0.1, 1.0, 1.0, 0.3, 1.0, 1.0])
     result = least_squares(residual, start, bounds=bounds)
-    if not result.success:
+    if not result.success or not np.all(np.isfinite(result.x)):
         raise MeasureError(f"the hold-error fit failed: {result.message}")
-    fit = dict(zip(HOLD_NAMES, (float(v) for v in result.x)))
-    misfit = residual(result.x) * 1e-3
+    best = result.x
+
+    # With S tied in hold, G_mfb no longer runs out of current and the clip terms can fit the noise
+    # floor with a knee at zero, which is a step at zero difference. Unless they take off at least
+    # CLIP_GAIN_NEEDED of the misfit, the clip is set off with its knee beyond full scale.
+    plain = least_squares(lambda p: residual([p[0], p[1], *CLIP_OFF]), start[:2],
+                          bounds=(bounds[0][:2], bounds[1][:2]))
+    if not plain.success or not np.all(np.isfinite(plain.x)):
+        raise MeasureError(f"the feedthrough-only hold fit failed: {plain.message}")
+    clipped_rms = np.sqrt(np.mean(residual(best) ** 2))
+    plain_rms = np.sqrt(np.mean(residual([*plain.x, *CLIP_OFF]) ** 2))
+    if clipped_rms > (1 - CLIP_GAIN_NEEDED) * plain_rms:
+        best = np.array([*plain.x, *CLIP_OFF])
+    fit = dict(zip(HOLD_NAMES, (float(v) for v in best)))
+    misfit = residual(best) * 1e-3
     fit["hold_fit_rms_v"] = float(np.sqrt(np.mean(misfit[:difference.size] ** 2)))
     fit["ramp_fit_rms_v"] = float(np.sqrt(np.mean((misfit[difference.size:] / weight) ** 2)))
     return fit
@@ -144,8 +160,9 @@ def tone_ratio_db(t, out, vin, frequency):
     return float(20 * np.log10(np.hypot(*out_fit[:2]) / in_amplitude))
 
 
-def hold_deck(t, clk, vin, out, vdd, gain, offset):
-    """Every parameter that benches/model/hold.sp gives (see the timeline above)."""
+def hold_deck(t, clk, vin, out, vdd, gain, offset, tau_per_v2=0.0):
+    """Every parameter that benches/model/hold.sp gives (see the timeline above). tau_per_v2 from the
+    step deck refers the ramp's lag to zero level."""
     t, clk, vin, out = (np.asarray(a, float) for a in (t, clk, vin, out))
     edges = falling_edges(t, clk, vdd)
     params = {}
@@ -161,8 +178,9 @@ def hold_deck(t, clk, vin, out, vdd, gain, offset):
 
     # ramp lag and aperture
     ramp_edges = nearest_edges(edges, RAMP_EDGES)
-    tau_ns = ramp_lag(t, vin, out, ramp_edges - TRACK_READ, gain, offset)
-    params["tau_ns"] = tau_ns
+    lag_ns = ramp_lag(t, vin, out, ramp_edges - TRACK_READ, gain, offset)
+    ramp_level = waveform.value_at(t, out, ramp_edges - TRACK_READ)
+    params["tau_ns"] = lag_ns - tau_per_v2 * float(np.mean(ramp_level**2))
 
     # Droop and feedthrough figures in the long holds, and the input moving away from the held value
     # for the fit. On its way back from beyond the knee, A recovers from saturation with a memory that
@@ -207,7 +225,7 @@ def hold_deck(t, clk, vin, out, vdd, gain, offset):
     params.update(fit_hold_error(sweep, ramps))
 
     # The model samples its own lagging output, so its aperture is the effective sampling instant
-    # plus its loop lag: held = target(vin(edge + aperture - tau)).
+    # plus its loop lag at the ramp's levels: held = target(vin(edge + aperture - tau)).
     held = waveform.value_at(t, out, ramp_edges + HELD_READ)
     after = ramp_edges + HELD_READ
     correction = hold_error(waveform.value_at(t, vin, after) - held, waveform.value_at(t, slope, after),
@@ -220,7 +238,89 @@ def hold_deck(t, clk, vin, out, vdd, gain, offset):
         window = (t > edge - 10e-9) & (t < edge + 10e-9)
         order = np.argsort(vin[window])
         instants.append(np.interp(level, vin[window][order], t[window][order]))
-    params["aperture_ns"] = float(np.mean(np.array(instants) - ramp_edges)) * 1e9 + tau_ns
+    params["aperture_ns"] = float(np.mean(np.array(instants) - ramp_edges)) * 1e9 + lag_ns
+    return params
+
+
+# Timeline of benches/model/step.sp, in seconds: a level every 100 ns from 0 V, changed 0.5 ns before
+# each track edge, so the sample after each edge at 100n + 25 ns holds the step's residue and the one
+# at 100n + 75 ns the settled value. Then ramps through RAMP_LEVELS, up and down in turn, each across
+# the sampling edge at 75 ns into its 100 ns slot.
+STEP_COUNT = 16
+STEP_PERIOD = 100e-9
+FIRST_SAMPLE = 25e-9
+SETTLED_SAMPLE = 75e-9
+RAMP_START = 1700e-9
+RAMP_LEVELS = (-0.4, -0.2, 0.0, 0.2, 0.4)
+RAMP_SAMPLE = 75e-9
+
+
+def settling_residue(step, residue):
+    """r1 and r3 of residue = r1 * step + r3 * step**3, with the rms misfit."""
+    step, residue = np.asarray(step, float), np.asarray(residue, float)
+    if step.size < 6 or step.size != residue.size:
+        raise MeasureError(f"the residue fit needs 6 steps with a residue each, not {step.size} and {residue.size}")
+    if not (np.all(np.isfinite(step)) and np.all(np.isfinite(residue))):
+        raise MeasureError("a step or residue is not a number")
+    if np.max(step) < 0.5 or np.min(step) > -0.5:
+        raise MeasureError("the steps must reach 0.5 V each way")
+    basis = np.column_stack([step, step**3])
+    (r1, r3), *_ = np.linalg.lstsq(basis, residue, rcond=None)
+    misfit = residue - basis @ np.array([r1, r3])
+    return {"residue_gain": float(r1), "residue_per_v2": float(r3),
+            "residue_fit_rms_v": float(np.sqrt(np.mean(misfit**2)))}
+
+
+def sampling_delay(level, delay_ns):
+    """tau_per_v2 from delay = d0 + d2 * level**2 (ns): the model's loop lag grows by tau_per_v2 * level**2,
+    so the sampled input comes that much earlier."""
+    level, delay_ns = np.asarray(level, float), np.asarray(delay_ns, float)
+    if level.size < 4 or level.size != delay_ns.size:
+        raise MeasureError(f"the delay fit needs 4 levels with a delay each, not {level.size} and {delay_ns.size}")
+    if not (np.all(np.isfinite(level)) and np.all(np.isfinite(delay_ns))):
+        raise MeasureError("a ramp level or delay is not a number")
+    if np.min(np.abs(level)) > 0.1 or np.max(np.abs(level)) < 0.3:
+        raise MeasureError("the ramps must pass near zero and beyond 0.3 V")
+    basis = np.column_stack([np.ones_like(level), level**2])
+    (d0, d2), *_ = np.linalg.lstsq(basis, delay_ns, rcond=None)
+    misfit = delay_ns - basis @ np.array([d0, d2])
+    return {"tau_per_v2": float(-d2), "delay_fit_rms_ns": float(np.sqrt(np.mean(misfit**2)))}
+
+
+def step_deck(t, clk, vin, out, vdd, gain):
+    """Residue and delay parameters from benches/model/step.sp, each held value as the next stage reads
+    it, 1 ns before the following track edge."""
+    t, clk, vin, out = (np.asarray(a, float) for a in (t, clk, vin, out))
+    edges = falling_edges(t, clk, vdd)
+    rises = waveform.crossings(t, clk, vdd / 2, rising=True)
+
+    def held(sampling_edges):
+        reads = []
+        for edge in sampling_edges:
+            later = rises[rises > edge]
+            if later.size == 0:
+                raise MeasureError(f"no track edge after the sampling edge at {edge * 1e9:.1f} ns")
+            reads.append(later[0] - READ_BEFORE_TRACK)
+        return waveform.value_at(t, out, np.array(reads))
+
+    # residue of each step against the settled value
+    periods = np.arange(STEP_COUNT + 1) * STEP_PERIOD
+    first = nearest_edges(edges, periods[1:] + FIRST_SAMPLE)
+    settled = held(nearest_edges(edges, periods + SETTLED_SAMPLE))
+    params = settling_residue(np.diff(settled), held(first) - settled[1:])
+
+    # Delay of each up and down pair through one level. Pedestal and static error are the same for
+    # both, so they drop out of the difference of the held values.
+    slots = RAMP_START + np.arange(2 * len(RAMP_LEVELS)) * STEP_PERIOD
+    ramp_edges = nearest_edges(edges, slots + RAMP_SAMPLE)
+    ramp_held = held(ramp_edges) / gain
+    at_edge = waveform.value_at(t, vin, ramp_edges)
+    slope = (waveform.value_at(t, vin, ramp_edges + 1e-9) - waveform.value_at(t, vin, ramp_edges - 1e-9)) / 2e-9
+    up, down = slice(0, None, 2), slice(1, None, 2)
+    if np.any(slope[up] <= 0) or np.any(slope[down] >= 0):
+        raise MeasureError("the ramps must run up and down in turn across their sampling edges")
+    delay = ((ramp_held[up] - ramp_held[down]) - (at_edge[up] - at_edge[down])) / (slope[up] - slope[down])
+    params.update(sampling_delay((at_edge[up] + at_edge[down]) / 2, delay * 1e9))
     return params
 
 

@@ -1,8 +1,10 @@
 // Real-number model of the anitrak track-and-hold, differential voltages in volts and times in ns.
-// In track the output follows the input through a first-order loop whose rate is capped at the slew
-// rate of the feedforward pair. A sample is taken one aperture delay after the clock falls, with its
-// pedestal and noise; in hold the output droops, takes feedthrough, and takes the error that appears
-// once the input outruns the G_mfb tail current. The pad follows the output through the test buffer.
+// In track the output follows the input through a first-order loop, which slows at large levels and
+// whose rate is capped at the slew rate of the feedforward pair. A sample is taken one aperture delay
+// after the clock falls, with its pedestal, noise and the residue that the loop leaves of its step
+// from the previous held value; in hold the output droops, takes feedthrough, and takes the error
+// that appears once the input outruns the G_mfb tail current. The pad follows the output through the
+// test buffer.
 // The parameters are read from a file of "name = value" lines named by +anitrak_params=FILE, which
 // the model bench writes from block simulations; without one, the defaults below stand.
 `timescale 1ns / 1ps
@@ -26,6 +28,7 @@ module anitrak_model (
     real a2_per_v      = -6.047e-12;
     real a3_per_v2     = 0.0004641;
     real tau_ns        = 2.079;
+    real tau_per_v2    = 0.0;
     real slew_v_per_ns = 0.3519;
 
     // sampling
@@ -33,6 +36,8 @@ module anitrak_model (
     real pedestal_v    = 8.102e-06;
     real pedestal_gain = -0.001775;
     real noise_v       = 0.0002688;
+    real residue_gain   = 0.0;
+    real residue_per_v2 = 0.0;
 
     // hold
     real droop_v_per_ns  = 4.626e-12;
@@ -80,11 +85,14 @@ module anitrak_model (
             "a2_per_v":          a2_per_v = value;
             "a3_per_v2":         a3_per_v2 = value;
             "tau_ns":            tau_ns = value;
+            "tau_per_v2":        tau_per_v2 = value;
             "slew_v_per_ns":     slew_v_per_ns = value;
             "aperture_ns":       aperture_ns = value;
             "pedestal_v":        pedestal_v = value;
             "pedestal_gain":     pedestal_gain = value;
             "noise_v":           noise_v = value;
+            "residue_gain":      residue_gain = value;
+            "residue_per_v2":    residue_per_v2 = value;
             "droop_v_per_ns":    droop_v_per_ns = value;
             "feedthrough":       feedthrough = value;
             "feedthrough_ns":    feedthrough_ns = value;
@@ -122,6 +130,14 @@ module anitrak_model (
         state = 32'h2545f491 ^ 32'(seed * 32'h9e3779b9);
         if (state == 0) state = 32'h2545f491;
     end
+
+    // The loop's step response overshoots and then has a slow tail, so a sample taken after a large
+    // step still holds part of it. The residue here and the loop's slowing with level (tau_per_v2) are
+    // fitted from steps and ramps in the model bench's step deck, never from the tone that the model
+    // is compared on.
+    function automatic real settling_residue(input real step);
+        return residue_gain * step + residue_per_v2 * step * step * step;
+    endfunction
 
     // static transfer and the hold-mode error
     function automatic real track_target(input real x);
@@ -176,13 +192,14 @@ module anitrak_model (
         if (track_switch != track_command && $realtime >= edge_time + aperture_ns) begin
             track_switch = track_command;
             if (!track_switch) begin
-                held_v = out_v + pedestal_v + pedestal_gain * out_v + noise_v * gaussian();
+                held_v = out_v + pedestal_v + pedestal_gain * out_v + settling_residue(out_v - held_v)
+                         + noise_v * gaussian();
                 hold_start = $realtime;
             end
         end
 
         if (track_switch) begin
-            rate = (track_target(vin) - out_v) / tau_ns;
+            rate = (track_target(vin) - out_v) / (tau_ns + tau_per_v2 * out_v * out_v);
             if (rate > slew_v_per_ns) rate = slew_v_per_ns;
             if (rate < -slew_v_per_ns) rate = -slew_v_per_ns;
             out_v = out_v + rate * STEP_NS;

@@ -131,11 +131,137 @@ def test_hold_error_fit_needs_sweeps_both_ways():
         model_params.fit_hold_error(sweep, short)
 
 
+def test_hold_error_fit_sets_an_unneeded_clip_off():
+    sweep, ramps = hold_data()
+    plain = (-5e-4, -0.015, 0.4, 0.02, 0.0, 0.0)
+    sweep["error"] = model_params.hold_error(sweep["difference"], sweep["slope"], *plain)
+    ramps["change"] = (model_params.hold_error(ramps["difference"], ramps["slope"], *plain)
+                       - model_params.hold_error(ramps["difference_start"], ramps["slope_start"], *plain))
+    fit = model_params.fit_hold_error(sweep, ramps)
+    assert fit["feedthrough"] == pytest.approx(-5e-4, rel=1e-3)
+    assert fit["feedthrough_ns"] == pytest.approx(-0.015, rel=1e-3)
+    assert (fit["clip_knee_v"], fit["clip_gain"], fit["clip_gain_ns"]) == (1.0, 0.0, 0.0)
+
+
 def test_tone_ratio():
     t = np.linspace(0, 4 / 4.84375e6, 4001)
     vin = 0.5 * np.sin(2 * np.pi * 4.84375e6 * t)
     out = 5e-3 * np.cos(2 * np.pi * 4.84375e6 * t) + 1e-3
     assert model_params.tone_ratio_db(t, out, vin, 4.84375e6) == pytest.approx(-40.0, abs=0.01)
+
+
+# settling residue and sampling delay
+
+RESIDUE = (2e-4, -6e-4)
+LEVELS = [0, -0.1, 0.1, -0.2, 0.2, -0.3, 0.3, -0.4, 0.4, -0.5, 0.5, -0.5, 0.4, -0.3, 0.2, -0.1, 0]
+RAMPS = [(level, sign) for level in (-0.4, -0.2, 0.0, 0.2, 0.4) for sign in (1, -1)]
+
+
+def step_run(residue=RESIDUE, delay_ns=(-1.1, -0.1), gain=0.999, end=2702e-9):
+    """Clock, input and output of the step deck. The output is flat through each hold at the held value:
+    the level itself when settled, plus the residue of its step in the first hold after a change, and
+    on a ramp gain * vin(edge + d0 + d2 * level**2)."""
+    t = np.arange(0, end, 0.05e-9)
+    clk = 1.8 * ((t < 25.1e-9) | (((t - 25.1e-9) % 50e-9) >= 25e-9))
+    times, values = [0.0], [0.0]
+    for index in range(1, len(LEVELS)):
+        times += [100e-9 * index - 0.5e-9, 100e-9 * index - 0.3e-9]
+        values += [LEVELS[index - 1], LEVELS[index]]
+    last = 0.0
+    for index, (level, sign) in enumerate(RAMPS):
+        slot = 1700e-9 + 100e-9 * index
+        edge = slot + 75.1e-9
+        times += [slot - 0.5e-9, slot - 0.3e-9, edge - 16e-9, edge + 3e-9]
+        values += [last, level - 0.16 * sign, level - 0.16 * sign, level + 0.03 * sign]
+        last = level + 0.03 * sign
+    vin = np.interp(t, times, values)
+
+    out = vin.copy()
+    for fall in np.arange(25.1e-9, end - 25e-9, 50e-9):
+        hold = (t >= fall) & (t < fall + 25e-9)
+        slot = int(fall // 100e-9)
+        if slot < len(LEVELS):
+            value = LEVELS[slot]
+            if slot > 0 and fall % 100e-9 < 50e-9:
+                step = LEVELS[slot] - LEVELS[slot - 1]
+                value += residue[0] * step + residue[1] * step**3
+        elif fall % 100e-9 > 50e-9 and slot - len(LEVELS) < len(RAMPS):
+            level, sign = RAMPS[slot - len(LEVELS)]
+            value = gain * (level + sign * 0.01 * (delay_ns[0] + delay_ns[1] * level**2))
+        else:
+            continue
+        out[hold] = value
+    return t, clk, vin, out
+
+
+def test_settling_residue_known_odd_polynomial():
+    step = np.array([-1.0, -0.7, -0.3, 0.2, 0.6, 1.0])
+    fit = model_params.settling_residue(step, 2e-4 * step - 6e-4 * step**3)
+    assert fit["residue_gain"] == pytest.approx(2e-4, rel=1e-6)
+    assert fit["residue_per_v2"] == pytest.approx(-6e-4, rel=1e-6)
+    assert fit["residue_fit_rms_v"] < 1e-12
+
+
+def test_step_deck_reads_residue_and_delay_with_their_signs():
+    fit = model_params.step_deck(*step_run(), 1.8, 0.999)
+    assert fit["residue_gain"] == pytest.approx(RESIDUE[0], rel=1e-3)
+    assert fit["residue_per_v2"] == pytest.approx(RESIDUE[1], rel=1e-3)
+    assert fit["tau_per_v2"] == pytest.approx(0.1, rel=0.01)
+    fit = model_params.step_deck(*step_run(residue=(-RESIDUE[0], 2 * RESIDUE[1]), delay_ns=(-1.1, 0.05)),
+                                 1.8, 0.999)
+    assert fit["residue_gain"] == pytest.approx(-RESIDUE[0], rel=1e-3)
+    assert fit["residue_per_v2"] == pytest.approx(2 * RESIDUE[1], rel=1e-3)
+    assert fit["tau_per_v2"] == pytest.approx(-0.05, rel=0.02)
+
+
+def test_sampling_delay_known_parabola():
+    level = np.array([-0.4, -0.2, 0.0, 0.2, 0.4])
+    fit = model_params.sampling_delay(level, -1.1 - 0.12 * level**2)
+    assert fit["tau_per_v2"] == pytest.approx(0.12, rel=1e-6)
+    assert fit["delay_fit_rms_ns"] < 1e-9
+
+
+def test_settling_residue_refuses_one_way_short_or_garbled_steps():
+    step = np.array([0.1, 0.3, 0.5, 0.7, 0.9, 1.0])
+    with pytest.raises(MeasureError):
+        model_params.settling_residue(step, 1e-4 * step)
+    with pytest.raises(MeasureError):
+        model_params.settling_residue([-0.6, 0.6], [1e-4, -1e-4])
+    garbled = np.concatenate([-step, step])
+    residue = 1e-4 * garbled
+    residue[3] = np.nan
+    with pytest.raises(MeasureError):
+        model_params.settling_residue(garbled, residue)
+    with pytest.raises(MeasureError):
+        model_params.settling_residue(garbled, residue[:-1])
+
+
+def test_sampling_delay_refuses_narrow_or_garbled_levels():
+    with pytest.raises(MeasureError):
+        model_params.sampling_delay([0.2, 0.25, 0.3, 0.35], [-1.1] * 4)
+    with pytest.raises(MeasureError):
+        model_params.sampling_delay([-0.4, 0.0, 0.4, np.nan], [-1.1] * 4)
+
+
+def test_step_deck_refuses_a_cut_run_or_swapped_ramps():
+    with pytest.raises(MeasureError):
+        model_params.step_deck(*step_run(end=2200e-9), 1.8, 0.999)
+    t, clk, vin, out = step_run()
+    ramps = t > 1700e-9
+    with pytest.raises(MeasureError):
+        model_params.step_deck(t, clk, np.where(ramps, -vin, vin), out, 1.8, 0.999)
+
+
+def test_model_params_refuses_a_missing_or_garbled_step_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    vin = np.linspace(-0.6, 0.6, 61)
+    np.savetxt(tmp_path / "dc.txt", np.column_stack([vin, vin, vin, vin]))
+    assert main(["--vdd", "1.8", "model-params"]) == 2
+    assert "step.txt: no such file" in capsys.readouterr().out
+    t, clk, vin, out = step_run()
+    np.savetxt(tmp_path / "step.txt", np.column_stack([t, clk, t, out])[::20])
+    assert main(["--vdd", "1.8", "model-params"]) == 2
+    assert "step.txt: 4 columns" in capsys.readouterr().out
 
 
 # test path

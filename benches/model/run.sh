@@ -33,19 +33,20 @@ run_deck() {
   fi
 }
 
-# transistors' SFDR in the background, block runs in turn
+# transistors' SFDR and then the step deck in the background, block runs in turn
 build_deck benches/model/sfdr.sp sfdr
 build_deck benches/model/dc.sp dc
 build_deck benches/model/hold.sp hold
 build_deck benches/model/pad.sp pad
+build_deck benches/model/step.sp step
 build_deck benches/settle.sp settle
 build_deck benches/noise.sp noise
-run_deck sfdr &
+{ run_deck sfdr && run_deck step; } &
 tone_job=$!
 for name in dc hold pad settle noise; do
   run_deck "$name"
 done
-wait "$tone_job" || { echo "the transistors' tone run failed"; exit 1; }
+wait "$tone_job" || { echo "the transistors' tone run or the step run failed"; exit 1; }
 
 # Parameters, then the model on the transistors' tone and clock. The transistors are silent in a
 # transient, so the compared run has the model's noise off, and a second run with it is printed apart.
