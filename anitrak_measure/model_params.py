@@ -130,9 +130,10 @@ def fit_hold_error(sweep, ramps):
         raise MeasureError(f"the hold-error fit failed: {result.message}")
     best = result.x
 
-    # With S tied in hold, G_mfb no longer runs out of current and the clip terms can fit the noise
-    # floor with a knee at zero, which is a step at zero difference. Unless they take off at least
-    # CLIP_GAIN_NEEDED of the misfit, the clip is set off with its knee beyond full scale.
+    # With S tied in hold, G_mfb no longer runs out of current, and the clip terms then take up the
+    # small misfit that is left with a knee at zero, which is a step at zero difference. Unless they
+    # take off at least CLIP_GAIN_NEEDED of the misfit, the clip is set off with its knee beyond full
+    # scale.
     plain = least_squares(lambda p: residual([p[0], p[1], *CLIP_OFF]), start[:2],
                           bounds=(bounds[0][:2], bounds[1][:2]))
     if not plain.success or not np.all(np.isfinite(plain.x)):
@@ -259,7 +260,8 @@ def settling_residue(step, residue):
     """r1 and r3 of residue = r1 * step + r3 * step**3, with the rms misfit."""
     step, residue = np.asarray(step, float), np.asarray(residue, float)
     if step.size < 6 or step.size != residue.size:
-        raise MeasureError(f"the residue fit needs 6 steps with a residue each, not {step.size} and {residue.size}")
+        raise MeasureError(f"the residue fit needs 6 steps with a residue each, "
+                           f"not {step.size} and {residue.size}")
     if not (np.all(np.isfinite(step)) and np.all(np.isfinite(residue))):
         raise MeasureError("a step or residue is not a number")
     if np.max(step) < 0.5 or np.min(step) > -0.5:
@@ -276,7 +278,8 @@ def sampling_delay(level, delay_ns):
     so the sampled input comes that much earlier."""
     level, delay_ns = np.asarray(level, float), np.asarray(delay_ns, float)
     if level.size < 4 or level.size != delay_ns.size:
-        raise MeasureError(f"the delay fit needs 4 levels with a delay each, not {level.size} and {delay_ns.size}")
+        raise MeasureError(f"the delay fit needs 4 levels with a delay each, "
+                           f"not {level.size} and {delay_ns.size}")
     if not (np.all(np.isfinite(level)) and np.all(np.isfinite(delay_ns))):
         raise MeasureError("a ramp level or delay is not a number")
     if np.min(np.abs(level)) > 0.1 or np.max(np.abs(level)) < 0.3:
@@ -315,7 +318,8 @@ def step_deck(t, clk, vin, out, vdd, gain):
     ramp_edges = nearest_edges(edges, slots + RAMP_SAMPLE)
     ramp_held = held(ramp_edges) / gain
     at_edge = waveform.value_at(t, vin, ramp_edges)
-    slope = (waveform.value_at(t, vin, ramp_edges + 1e-9) - waveform.value_at(t, vin, ramp_edges - 1e-9)) / 2e-9
+    slope = (waveform.value_at(t, vin, ramp_edges + 1e-9)
+             - waveform.value_at(t, vin, ramp_edges - 1e-9)) / 2e-9
     up, down = slice(0, None, 2), slice(1, None, 2)
     if np.any(slope[up] <= 0) or np.any(slope[down] >= 0):
         raise MeasureError("the ramps must run up and down in turn across their sampling edges")

@@ -20,39 +20,40 @@ module anitrak_model (
 
     localparam real STEP_NS = 0.02;
 
-    // Defaults: the model bench at tt (core extracted, 1.8 V, 27 C), copied from its model_params.txt
+    // Defaults: the model bench at tt (core extracted, 1.8 V, 27 C) at commit 494e038, copied from its
+    // model_params.txt
 
     // track loop
     real gain          = 0.9993;
-    real offset_v      = -4.243e-11;
-    real a2_per_v      = -6.047e-12;
+    real offset_v      = -3.143e-12;
+    real a2_per_v      = 4.697e-12;
     real a3_per_v2     = 0.0004641;
-    real tau_ns        = 2.079;
-    real tau_per_v2    = 0.0;
-    real slew_v_per_ns = 0.3519;
+    real tau_ns        = 2.070;
+    real tau_per_v2    = 0.1479;
+    real slew_v_per_ns = 0.2581;
 
     // sampling
-    real aperture_ns   = 0.967;
-    real pedestal_v    = 8.102e-06;
-    real pedestal_gain = -0.001775;
-    real noise_v       = 0.0002688;
-    real residue_gain   = 0.0;
-    real residue_per_v2 = 0.0;
+    real aperture_ns    = 0.965;
+    real pedestal_v     = 6.764e-09;
+    real pedestal_gain  = -0.001818;
+    real noise_v        = 0.0002716;
+    real residue_gain   = 5.095e-05;
+    real residue_per_v2 = -2.978e-05;
 
     // hold
-    real droop_v_per_ns  = 4.626e-12;
-    real feedthrough     = -0.000318;
-    real feedthrough_ns  = -0.01722;
-    real clip_knee_v     = 0.357;
-    real clip_width_v    = 0.00894;
-    real clip_gain       = 0.01349;
-    real clip_gain_ns    = 0.01241;
+    real droop_v_per_ns  = 6.485e-14;
+    real feedthrough     = -0.0005032;
+    real feedthrough_ns  = -0.002476;
+    real clip_knee_v     = 1.0;
+    real clip_width_v    = 0.02;
+    real clip_gain       = 0.0;
+    real clip_gain_ns    = 0.0;
 
     // test buffer into the pad
     real pad_gain          = 0.9999;
-    real pad_offset_v      = 1.161e-06;
-    real pad_tau_ns        = 3.244;
-    real pad_slew_v_per_ns = 0.07054;
+    real pad_offset_v      = 9.154e-07;
+    real pad_tau_ns        = 3.236;
+    real pad_slew_v_per_ns = 0.07075;
 
     int  seed = 1;
 
