@@ -224,6 +224,9 @@ def cmd_model_params(args):
     hold = waveform.read_wrdata(str(folder / "hold.txt"), ["clk", "vin", "out"])
     params.update(model_params.hold_deck(hold["x"], hold["clk"], hold["vin"], hold["out"], vdd,
                                          params["gain"], params["offset_v"], params["tau_per_v2"]))
+    if params["tau_ns"] + params["tau_per_v2"] * 0.5**2 <= 0:
+        raise MeasureError(f"the loop's lag at full scale is not positive (tau_ns {params['tau_ns']:.4g}, "
+                           f"tau_per_v2 {params['tau_per_v2']:.4g})")
     step = waveform.read_wrdata(str(folder / "settle.txt"), ["out", "xcm"])
     params["slew_v_per_ns"] = model_params.slew_rate(step["x"], step["out"], args.step_start)
     pad = waveform.read_wrdata(str(folder / "pad.txt"), ["out", "pad"])

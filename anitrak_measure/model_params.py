@@ -110,9 +110,11 @@ def fit_hold_error(sweep, ramps):
     ramp = {k: np.asarray(v, float) for k, v in ramps.items()}
     if difference.size < 20 or ramp["difference"].size < 10:
         raise MeasureError("the hold fit needs 20 points of long hold and 10 ramps")
+    # The 0.5 V tones arrive at the pins a little short of it at the low-resistance corners (0.495 V at
+    # ff_hot), through the 50 ohm sources.
     for name, values in (("long holds", difference), ("ramps", ramp["difference"])):
-        if np.max(values) < 0.5 or np.min(values) > -0.5:
-            raise MeasureError(f"the {name} must reach 0.5 V each way from the held value")
+        if np.max(values) < 0.45 or np.min(values) > -0.45:
+            raise MeasureError(f"the {name} must reach 0.45 V each way from the held value")
     if np.max(slope) <= 0 or np.min(slope) >= 0:
         raise MeasureError("the long holds must run both ways")
     weight = np.sqrt(difference.size / ramp["difference"].size)
