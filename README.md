@@ -102,9 +102,11 @@ Five faults are planted, each a patch that signoff applies to a copy (`tests/fau
 | the hold shunt's gates on trk instead of trkb, in schematic and layout alike, so the shunt closes in track | the settling row (47.3 ns at tt, design-time run with the core extracted) |
 | the sequencer's freeze compared with RUN_PERIODS where RUN_PERIODS - 1 is meant, so the 65th sample is held | the sequencer's bench in Icarus |
 
-The bias-mirror fault moves the model: on a patched copy the model bench extracts a slew rate of 0.18 V/ns
-against 0.35 V/ns and a G_mfb knee of 0.19 V against 0.36 V, and the transistors' SFDR at 4.84375 MHz falls to
-55.4 dBc, which the model follows within 2.0 dB (design-time run at tt on commit cca6e97).
+The bias-mirror fault moved the model before the hold shunt: the model bench extracted a slew rate of 0.18 V/ns
+against 0.35 V/ns and a G_mfb knee of 0.19 V against 0.36 V, and the transistors' SFDR at 4.84375 MHz fell to
+55.4 dBc, which the model followed within 2.0 dB (design-time run at tt on commit cca6e97). With the shunt and the
+tie there is no knee left to move, and the model's own SFDR stays at 73.5 dBc under the fault (71.2 dBc intact), so
+its second entry, aimed at the row model_sfdr_level, is a listed miss in `signoff/pending`.
 
 | Block | Layout |
 |---|---|
@@ -117,7 +119,8 @@ against 0.35 V/ns and a G_mfb knee of 0.19 V against 0.36 V, and the transistors
 
 `make crossed` runs the short benches at the crossings that the ranges allow, with the core drawn and extracted,
 outside CI (`corners/anitrak_crossed.toml`, commit 8322f4a, whose circuit equals that of 26d09ca, 7.6 minutes on
-8 cores). The limits are the specification's.
+8 cores). The limits are the specification's. These figures are of the circuit before the hold shunt and tie, and
+`make crossed` was not run again on the delivered circuit.
 
 | Row | ff 1.7 V 125 C | ss 1.9 V -40 C | sf -40 C | sf 125 C | fs -40 C | fs 125 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|---|---|---|---|

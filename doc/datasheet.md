@@ -131,6 +131,9 @@ the schematic at tt, 176.5 uV of the 279.0 uV of track noise lies below 200 MHz 
 
 ![Track-mode noise density](plots/noise_density.png)
 
+The noise density and settling plots are of the circuit before the hold shunt (commit 7c667b4). The shunt and
+the tie are open in track, and `make records` was not run again on this circuit.
+
 ### Settling
 
 ![1 V step](plots/settling.png)
@@ -199,57 +202,50 @@ the difference.
 
 `model/anitrak_model.sv` is a real-number model with real input and outputs (`vin`, `vout`, `vpad`, differential
 volts) and the logic pins clk, freeze and tst. It runs in Icarus and in Verilator on a fixed 20 ps step. In track
-the output follows `gain·(vin + a2·vin² + a3·vin³) + offset` through a first-order loop whose rate is limited to
-the slew rate. The sample is taken one aperture delay after the clock falls, with its pedestal `p0 + p1·vout` and
-Gaussian noise of the noise estimate. In hold the output takes
-
-    e = f·d + f_s·s − sign(d)·g·w·ln(1 + exp((|d| − k)/w)) − g_s·σ((|d| − k)/w)·s
-
-where d is the input less the held value, s the input's slope and σ the logistic function: feedthrough of the
-input and of its slope, and beyond the knee k the excess over the G_mfb tail and its rate. The pad follows the
-output through a first-order buffer with its own slew limit. Parameters are read from a file of `name = value`
-lines (`+anitrak_params=FILE`), and the defaults are the tt values below.
+the output follows `gain·(vin + a2·vin² + a3·vin³) + offset` through a first-order loop whose time constant grows
+with level, `tau + tau_v2·vout²`, and whose rate is limited to the slew rate. The sample is taken one aperture
+delay after the clock falls, with its pedestal `p0 + p1·vout`, a settling residue `r1·d + r3·d³` of the step d
+since the previous held value, and Gaussian noise of the noise estimate. In hold the output takes feedthrough of
+the input and of its slope, `f·d + f_s·s`, and the clip term of the earlier circuit, which the fit now switches
+off because the hold shunt and tie leave no knee to fit. The pad follows the output through a first-order buffer
+with its own slew limit. Parameters are read from a file of `name = value` lines (`+anitrak_params=FILE`), and
+the defaults are the tt values.
 
 The model bench (`benches/model/run.sh`) runs these blocks at one corner through signoff's header and netlists,
-the core extracted: a DC sweep in track (gain, a2, a3), a deck with long holds, DC levels, a ramp and ramps in
-normal holds (pedestal, loop lag and aperture, droop, feedthrough, the hold error's fit), the settling deck (slew),
-the test path with a step (pad gain, offset, time constant), and the noise deck (noise estimate). It then runs
-the transistors and the model on the same 4.84375 MHz tone. The transistors are silent in a transient, so the
-compared model run has its noise off, and a second run with it is printed apart.
+the core extracted: a DC sweep in track (gain, a2, a3), a deck with long holds, levels and ramps (pedestal,
+aperture, droop, feedthrough), a deck of steps and ramps at five levels (the level-dependent lag and the settling
+residue), the settling deck (slew), the test path with a step (pad gain, offset, time constant), and the noise
+deck (noise estimate). It then runs the transistors and the model on the same 4.84375 MHz tone. The transistors
+are silent in a transient, so the compared model run has its noise off. The lag and residue terms are fitted
+from the step deck only, never from the compared tone.
 
-| Parameter | Name | tt | ss_hot | ff_hot |
+| Parameter | Name | tt |
+|---|---|---|
+| DC gain | gain | 0.99933 |
+| third-order term (1/V²) | a3_per_v2 | 4.6e-4 |
+| loop time constant at zero (ns) | tau_ns | 2.07 |
+| its growth with level (ns/V²) | tau_per_v2 | 0.148 |
+| slew rate (V/ns) | slew_v_per_ns | 0.258 |
+| sampling instant after the clock edge (ns) | aperture_ns | 0.97 |
+| pedestal against level | pedestal_gain | -0.18% |
+| settling residue, linear and cubic | residue_gain, residue_per_v2 | 5.1e-5, -3.0e-5 /V² |
+| feedthrough, and of the input's slope (ns) | feedthrough, feedthrough_ns | -5.0e-4, -2.5e-3 |
+| noise per held sample (uV) | noise_v | 272 |
+| pad time constant (ns) | pad_tau_ns | 3.2 |
+
+The tt column is the model bench on commit 494e038. The slew rate is read from the settling step after the track
+edge, where the wrong-way kick lowers it, and a hand reading of the same step puts the true rate near 0.21 V/ns.
+
+| Corner | Transistors' SFDR at 4.84375 MHz | Model's, noise off | Difference | Run |
 |---|---|---|---|---|
-| DC gain | gain | 0.99933 | 0.99813 | 0.99816 |
-| third-order term (1/V²) | a3_per_v2 | 4.6e-4 | 9.7e-4 | 6.5e-4 |
-| loop time constant (ns) | tau_ns | 2.08 | 2.83 | 1.79 |
-| slew rate (V/ns) | slew_v_per_ns | 0.352 | 0.321 | 0.382 |
-| sampling instant after the clock edge (ns) | aperture_ns | 0.97 | 1.29 | 0.97 |
-| pedestal at zero (uV) | pedestal_v | 8.1 | 9.2 | 7.6 |
-| pedestal against level | pedestal_gain | -0.18% | -0.25% | -0.24% |
-| feedthrough, below the knee | feedthrough | -3.2e-4 | -9.2e-4 | -1.8e-3 |
-| feedthrough of the input's slope (ns) | feedthrough_ns | -0.017 | -0.027 | -0.026 |
-| G_mfb knee (V) | clip_knee_v | 0.357 | 0.376 | 0.354 |
-| knee width (V) | clip_width_v | 0.009 | 0.023 | 0.013 |
-| output per volt beyond the knee | clip_gain | 0.0135 | 0.0170 | 0.0179 |
-| rate part beyond the knee (ns) | clip_gain_ns | 0.012 | 0.009 | 0.014 |
-| noise per held sample (uV) | noise_v | 269 | 298 | 319 |
-| pad time constant (ns) | pad_tau_ns | 3.2 | 3.7 | 3.4 |
-| pad slew rate (V/ns) | pad_slew_v_per_ns | 0.071 | 0.065 | 0.078 |
-| fit residual, long holds and ramps (uV rms) | | 103, 242 | 117, 165 | 78, 118 |
-| transistors' SFDR at 4.84375 MHz (dBc) | | 73.8 | 68.3 | 64.0 |
-| model's SFDR, noise off (dBc) | | 74.5 | 73.5 | 73.8 |
-| difference (dB) | sfdr_err_db | 0.78 | 5.18 | 9.84 |
+| tt | 72.95 dBc | 71.24 dBc | 1.71 dB | model bench, commit 494e038 |
+| ss_hot | 72.70 dBc | 76.67 dBc | 3.97 dB | model bench, commit d55f612 |
+| ff_hot | 69.35 dBc | 69.74 dBc | 0.40 dB | post-processing of the model bench's ff_hot waveforms by hand at commit 4a0c9ca, not a signoff run |
 
-The tt column is the model bench on commit 6282558, the others on d8b488d (`signoff sim signoff/anitrak.toml
-model --corner ss_hot`, and ff_hot); the two commits differ only in a comment of the model. The model's later
-edge fix (`doc/failures.rst`) leaves its Icarus runs, which the bench uses, unchanged: 0.775 dB again at tt. The row compares the
-model at tt only, where it is met. At the hot corners the model is 5 to 10 dB too optimistic: the transistors'
-third harmonic at 4.84375 MHz is larger there than the fitted knee predicts, so the model must not be used to
-judge linearity at those corners (open item `model_corners` in `signoff/pending`).
-
-The hold error's form and fit were chosen with the 4.84375 MHz comparison in view (`doc/failures.rst`), so the
-transistor points at other frequencies in the SFDR plot are the model's check against data that no choice looked
-at. The model leaves out the memory of A's recovery when the input comes back from beyond the knee.
+The row compares the model at tt, where it is met. At ss_hot the fitted growth of the lag with level comes out
+negative and the model's third harmonic is about 4 dB too low, which was not traced (open item `model_corners`
+in `signoff/pending`). The model's records across the first Nyquist zone (`make records`) were not run again on
+this circuit, and the SFDR plots of the earlier circuit were removed.
 
 ## Layout
 
@@ -260,14 +256,15 @@ The transconductor, switch, hold capacitors and resistor network are drawn (one 
 |---|---|---|
 | anitrak_hcap | ![hold capacitors](../layout/anitrak_hcap.png) | 23,456 um² |
 | anitrak_rnet | ![resistor network](../layout/anitrak_rnet.png) | 828 um² |
-| anitrak_switch | ![switch](../layout/anitrak_switch.png) | 3,352 um² |
-| anitrak_gm | ![transconductor](../layout/anitrak_gm.png) | 19,474 um² |
+| anitrak_switch | ![switch](../layout/anitrak_switch.png) | 3,967 um² |
+| anitrak_gm | ![transconductor](../layout/anitrak_gm.png) | 19,765 um² |
 
 ## How the plots were made
 
 `make records` runs `model/records.py`: the model bench at tt, the `sfdr` deck at three more frequencies
-(`signoff sim ... sfdr --at fin=...`), the model at 16 tones and on a long record, and it writes
-`doc/plots/sfdr_vs_frequency.png`, `long_spectrum.png`, `spectrum_4m84.png`, `settling.png` and
-`noise_density.png`. The routed sequencer picture is the flow's own final image, reduced with
+(`signoff sim ... sfdr --at fin=...`), the model at 16 tones and on a long record, and it writes the SFDR plots,
+`settling.png` and `noise_density.png` into `doc/plots`. It was last run on commit 7c667b4, and its SFDR plots of
+that circuit were removed once the hold shunt changed the figures. The routed sequencer picture is the flow's own
+final image, reduced with
 `convert final_routing.webp.png -resize 640x -strip -colors 64 PNG8:flow/anitrak_seq_routed.png`, and the layout
 pictures come from `make layout-png`.
