@@ -258,14 +258,19 @@ RAMP_LEVELS = (-0.4, -0.2, 0.0, 0.2, 0.4)
 RAMP_SAMPLE = 75e-9
 
 
+def paired(x, y, least, what):
+    """x and y as arrays of one length, at least `least` long and finite, for a fit of y against x."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if x.size < least or x.size != y.size:
+        raise MeasureError(f"the {what} fit needs {least} pairs, not {x.size} and {y.size} values")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"a value of the {what} fit is not a number")
+    return x, y
+
+
 def settling_residue(step, residue):
     """r1 and r3 of residue = r1 * step + r3 * step**3, with the rms misfit."""
-    step, residue = np.asarray(step, float), np.asarray(residue, float)
-    if step.size < 6 or step.size != residue.size:
-        raise MeasureError(f"the residue fit needs 6 steps with a residue each, "
-                           f"not {step.size} and {residue.size}")
-    if not (np.all(np.isfinite(step)) and np.all(np.isfinite(residue))):
-        raise MeasureError("a step or residue is not a number")
+    step, residue = paired(step, residue, 6, "residue")
     if np.max(step) < 0.5 or np.min(step) > -0.5:
         raise MeasureError("the steps must reach 0.5 V each way")
     basis = np.column_stack([step, step**3])
@@ -278,12 +283,7 @@ def settling_residue(step, residue):
 def sampling_delay(level, delay_ns):
     """tau_per_v2 from delay = d0 + d2 * level**2 (ns): the model's loop lag grows by tau_per_v2 * level**2,
     so the sampled input comes that much earlier."""
-    level, delay_ns = np.asarray(level, float), np.asarray(delay_ns, float)
-    if level.size < 4 or level.size != delay_ns.size:
-        raise MeasureError(f"the delay fit needs 4 levels with a delay each, "
-                           f"not {level.size} and {delay_ns.size}")
-    if not (np.all(np.isfinite(level)) and np.all(np.isfinite(delay_ns))):
-        raise MeasureError("a ramp level or delay is not a number")
+    level, delay_ns = paired(level, delay_ns, 4, "delay")
     if np.min(np.abs(level)) > 0.1 or np.max(np.abs(level)) < 0.3:
         raise MeasureError("the ramps must pass near zero and beyond 0.3 V")
     basis = np.column_stack([np.ones_like(level), level**2])

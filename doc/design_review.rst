@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had no part in it, and a second review of the plan added
-two cases later. Rows 1 to 19 come from those reviews. Rows 20 to 29 are cases that the drawn blocks' own benches,
-the crossed corners and the review of the first cut found afterwards. Each row gives the failing case, its
+two cases later. Rows 1 to 19 come from those reviews. Rows 20 to 33 are cases that the drawn blocks' own benches,
+the crossed corners, the model and the review of the first cut found afterwards, and rows 34 to 38 come from the
+review of the hold-mode isolation plan at the end of this page. Each row gives the failing case, its
 severity, what the design does about it, and the run that covers it with its figure. Rows 1 to 19 quote the CI run
 of commit d8c6dd6, on schematic netlists with junction areas and estimated wire loads, worst over the five corners
-unless a corner is named. Rows 20 to 29 name their own runs.
+unless a corner is named. Rows 20 to 38 name their own runs.
 
 .. list-table::
    :header-rows: 1

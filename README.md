@@ -39,47 +39,67 @@ configuration of its own with DRC, LVS and one row on the block alone.
 
 ## Results
 
-The extracted column comes from the CI run of commit 047179e (`.ci/run` on a clean clone with an empty HOME,
-8 cores, 1356 s; the runs of commits f23c5fc and 26d09ca gave the same analog figures), in which the four drawn blocks are extracted (capacitance only) and the bias, hold amplifier,
-clock generator, test mux and test buffers are schematics with junction areas and estimated wire loads. The
-schematic column is a design-time run of the same commit with every block on its schematic
-(`signoff sim signoff/anitrak.toml ... --schematic`), except the locked row on the schematic netlists, which CI
-runs itself. Worst is over the five corners (tt 1.8 V 27 C, ss 1.7 V 125 C and -40 C, ff 1.9 V -40 C and 125 C)
-unless a row says otherwise.
+The figures come from a run of `.ci/run` on a clean clone of commit 6727501 with an empty HOME (8 cores, shared
+with other work, 3163 s), in which the four drawn blocks are extracted flat (capacitance only) and the bias,
+hold amplifier, clock generator, test mux and test buffers are schematics with junction areas and estimated wire
+loads. The offset row and the second track-loop row run every block on its schematic, as their definitions ask.
+Worst is over the five corners (tt 1.8 V 27 C, ss 1.7 V 125 C and -40 C, ff 1.9 V -40 C and 125 C) unless a row
+says otherwise. The circuit was not run in full on its schematics for this commit.
 
-| Row | Limit | Schematic, worst | Extracted, worst | Where, extracted | Extracted range | Status |
+| Row | Limit | Worst | Where | Range | Status |
+|---|---|---|---|---|---|
+| SFDR, 4.84375 MHz, 1 Vpp | at least 60 dBc | 65.9 dBc | ss_cold | 65.9 to 73.0 | met |
+| SFDR, 10 mismatch samples | at least 60 dBc | 68.7 dBc | tt | 68.7 to 84.6 | met |
+| SFDR, 9.84375 MHz (stretch) | at least 66 dBc | 58.6 dBc | ss_cold | 58.6 to 67.9 | missed, gates nothing |
+| Output noise estimate | at most 200 uV | 321.4 uV | ff_hot | 243.8 to 321.4 | missed, out of reach at 8 mW |
+| Settling, 1 V step to 0.1% | at most 20 ns | 16.8 ns | ss_cold | 12.6 to 16.8 | met |
+| Track-loop phase margin | at least 50 deg | 51.3 deg | ff_hot | 51.3 to 62.0 | met |
+| Track-loop phase margin on the schematic netlists | at least 50 deg | 53.8 deg | ff_hot | 53.8 to 63.8 | met |
+| Local loop phase margin | at least 50 deg | 58.7 deg | ff_hot | 58.7 to 65.8 | met |
+| Worst CMFB phase margin | at least 50 deg | 72.7 deg | ff_cold | 72.7 to 91.9 | met |
+| Test buffer phase margin | at least 50 deg | 66.5 deg | ff_hot | 66.5 to 78.5 | met |
+| Hold amplifier loop through C_H, switch closed | at least 50 deg | 55.9 deg | ss_cold | 55.9 to 72.4 | met |
+| Hold amplifier loop through C_H, switch open | at least 50 deg | 78.0 deg | ss_cold | 78.0 to 101.0 | met |
+| Start-up after a 1 us ramp | at most 2 us | 0.08 us | ss_cold | 0 to 0.08 | met |
+| Offset, sigma of 30 samples on the schematic | at most 4 mV | 3.35 mV | tt | | met |
+| Test pad against the core's held value | at most 2 mV | 0.90 mV | ss_hot | 0.14 to 0.90 | met |
+| Power, normal mode | at most 8 mW | 7.82 mW | tt only | | met |
+| Held-sample error, typical | at most 10 mV | 1.62 mV | tt | | met |
+| Held-sample error | at most 10 mV | 2.81 mV | ss_hot | 1.40 to 2.81 | met |
+| Model SFDR against the transistors', tt | at most 3 dB | 1.71 dB | tt only | | met |
+| Sequencer bench failures, Icarus and Verilator | 0 | 0 and 0 | logic | | met |
+| Sequencer outputs unknown after reset | 0 | 0 | logic | | met |
+| Sequencer routed: violations, setup and hold slack (slow, fast, 5% derate) | 0, at least 0 ns | 0; 17.54 and 0.52 ns; 18.96 and 0.12 ns | sky130_fd_sc_hd | | met |
+
+The verdict of that run was SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for each drawn block, and every
+failed item stands in `signoff/pending`. The noise row is locked as out of reach after three attempts
+(`doc/noise.rst`), and it is printed as unmet. signoff reads the locked file's out_of_reach entries as names of
+record files and reports them missing, which the pending row records. Four of the five planted faults are caught,
+and the bias-mirror fault's second entry, aimed at the model, is a listed miss (below). The test-pad row now compares the
+pad 1 us after the sampling edge with the value that the next stage reads 24 ns after it, across held values of
+-0.5, 0 and +0.5 V with the input at the far end of the range at the read. Before the hold shunt the same
+definition gave 6.15 mV at tt and 11.94 mV at ff_hot (`doc/failures.rst`). The offset row gives 3.35 mV with
+CI's seed and 3.67 mV with seed 2 (`signoff sim signoff/anitrak.toml offset_schematic --samples 30 --seed 2
+--corner tt`, design-time run of the circuit of commit c0f4203), against an aim of 3.4 mV (pending row
+offset_margin). Against the circuit before the hold shunt, the noise estimate at ff_hot moved from 319 to 321.4 uV,
+with the extraction flattened at the same time, and the two causes were not separated.
+
+### First Nyquist zone
+
+`make nyquist` (`corners/anitrak_nyquist.toml`, commit c0f4203, core extracted, 34 minutes on 5 cores) gives, worst
+over the five corners:
+
+| Tone | SFDR | Where | Range | Feedthrough in a long hold | Where | Range |
 |---|---|---|---|---|---|---|
-| SFDR, 4.84375 MHz, 1 Vpp | at least 60 dBc | 64.2 dBc | 64.0 dBc | ff_hot | 64.0 to 73.8 | met |
-| SFDR, 10 mismatch samples | at least 60 dBc | not run | 64.4 dBc | tt | 64.4 to 78.4 | met |
-| SFDR, 9.84375 MHz (stretch) | at least 66 dBc | 49.9 dBc | 49.3 dBc | ff_hot | 49.3 to 51.7 | missed, gates nothing |
-| Output noise estimate | at most 200 uV | 326 uV | 319 uV | ff_hot | 241 to 319 | missed, pending |
-| Settling, 1 V step to 0.1% | at most 20 ns | 16.3 ns | 19.1 ns | ss_hot | 12.3 to 19.1 | met |
-| Track-loop phase margin | at least 50 deg | 54.0 deg | 51.3 deg | ff_hot | 51.3 to 62.0 | met |
-| Track-loop phase margin on the schematic netlists | at least 50 deg | 54.0 deg, in CI | not applicable | ff_hot | 54.0 to 63.9, schematic | met |
-| Local loop phase margin | at least 50 deg | 64.1 deg | 61.2 deg | ff_hot | 61.2 to 69.5 | met |
-| Worst CMFB phase margin | at least 50 deg | 71.1 deg | 70.6 deg | ff_cold | 70.6 to 90.3 | met |
-| Test buffer phase margin | at least 50 deg | 66.5 deg | 66.5 deg | ff_hot | 66.5 to 78.5 | met |
-| Hold amplifier loop through C_H, switch closed | at least 50 deg | 54.8 deg | 56.8 deg | ss_cold | 56.8 to 73.2 | met |
-| Hold amplifier loop through C_H, switch open | at least 50 deg | 67.9 deg | 67.7 deg | ff_cold | 67.7 to 91.1 | met |
-| Start-up after a 1 us ramp | at most 2 us | 0.03 us | 0.08 us | ss_cold | 0 to 0.08 | met |
-| Offset, sigma of 30 samples | at most 4 mV | 4.07 mV | 3.29 mV | tt |  | met with the fixed seed, see below |
-| Test pad against the core | at most 2 mV | 0.71 mV | 1.54 mV | ss_cold | 0.23 to 1.54 | met |
-| Power, normal mode | at most 8 mW | 7.79 mW | 7.80 mW | tt only |  | met |
-| Held-sample error, typical | at most 10 mV | 1.61 mV | 1.59 mV | tt |  | met |
-| Held-sample error | at most 10 mV | 2.77 mV | 2.77 mV | ss_hot | 1.39 to 2.77 | met |
-| Model SFDR against the transistors', tt | at most 3 dB | not run | 0.78 dB | tt only | | met, see below |
-| Sequencer bench failures, Icarus and Verilator | 0 | | 0 and 0 | logic | | met |
-| Sequencer outputs unknown after reset | 0 | | 0 | logic | | met |
-| Sequencer routed: violations, setup and hold slack (slow, fast, 5% derate) | 0, at least 0 ns | | 0; 17.54 and 0.52 ns; 18.96 and 0.12 ns | sky130_fd_sc_hd | | met |
+| 2.34375 MHz | 71.7 dBc | ss_cold | 71.7 to 76.6 | | | |
+| 4.84375 MHz | 65.9 dBc | ss_cold | 65.9 to 73.0 | -55.6 dB | ss_cold | -71.7 to -55.6 |
+| 7.34375 MHz | 62.0 dBc | ss_cold | 62.0 to 71.0 | | | |
+| 9.84375 MHz | **58.6 dBc** | ss_cold | 58.6 to 67.9 | -55.1 dB | ss_cold | -71.5 to -55.1 |
 
-The verdict of that run was SIGNOFF OPEN: every failed item stands in `signoff/pending`. The noise row misses
-after three attempts on a measured budget (`doc/noise.rst`). The model, sequencer and flow rows are met in the same
-run, with the figures that design-time runs on commits 6282558 (model) and d8b488d (seq, flow) gave. The offset row gave 3.29 mV with the fixed seed in CI and 4.01 mV with a second draw
-(`signoff sim signoff/anitrak.toml offset --samples 30 --seed 2 --corner tt`, core extracted, commit 26d09ca,
-whose circuit equals that of f23c5fc). Its
-per-device budget is 4.18 mV, and the schematic with the fixed seed gives 4.07 mV, so the row is met only by the
-fixed draw on the extracted core, and the aim of 3.4 mV is not reached (`doc/failures.rst`, and the row
-offset_margin in `signoff/pending`).
+The rows of that configuration are the project's own: SFDR of at least 60 dBc at each tone, and the aim of -70 dB
+for feedthrough. Before the shunt the tt figures were 81.0, 73.8, 53.2 and 50.1 dBc and -51.5 dB. The misses
+(9.84375 MHz at ss_cold, feedthrough at four corners) stand in `signoff/pending`, and the datasheet has every
+corner.
 
 Each drawn block is also signed off alone in the same CI run:
 
@@ -87,8 +107,8 @@ Each drawn block is also signed off alone in the same CI run:
 |---|---|---|---|---|---|
 | anitrak_hcap | `signoff/anitrak_hcap.toml` | clean, match | side-to-side mismatch of C_H, at most 0.5% | 1.7e-14 % (5.11 to 6.43 pF a side) | 23,456 um² |
 | anitrak_rnet | `signoff/anitrak_rnet.toml` | clean, match | R_fb/R_in error, at most 0.2% | 1.2e-12 % | 828 um² |
-| anitrak_switch | `signoff/anitrak_switch.toml` | clean, match | track switch drop at the slew current, at most 30 mV | 27.0 mV (ss_hot) | 3,352 um² |
-| anitrak_gm | `signoff/anitrak_gm.toml` | clean, match | feedforward ratio N, 1.4 to 1.6 | 1.426 (ss_cold) | 19,474 um² |
+| anitrak_switch | `signoff/anitrak_switch.toml` | clean, match | track switch drop at the slew current, at most 30 mV | 26.96 mV (ss_hot) | 3,967 um² |
+| anitrak_gm | `signoff/anitrak_gm.toml` | clean, match | feedforward ratio N, 1.4 to 1.6 | 1.426 (ss_cold) | 19,765 um² |
 
 The capacitor and resistor rows see no mismatch (signoff samples mismatch only where a row asks for it), so they
 guard the drawing: a capacitor unit on the wrong side or a resistor bar of the wrong size moves them by far more.
@@ -140,24 +160,11 @@ in `signoff/pending` with the noise row.
 
 ### CI time
 
-| Bench | Runs | Longest run | CPU time |
-|---|---|---|---|
-| sfdr (5 corners and 10 mismatch samples) | 15 | 5.2 min | 70 min |
-| testmode | 5 | 7.1 min | 34 min |
-| sfdr_high | 5 | 5.0 min | 20 min |
-| function, startup | 5 each | 2.9 min | 13 and 8 min |
-| offset | 30 | 0.3 min | 7 min |
-| settle | 5 | 0.5 min | 2 min |
-| power, noise, loop, loop_schematic, local, cmfb, buffer | 1 to 5 each | 0.5 min | under 1 min each |
-| model (tt: six block runs, two at a time, and the model twice) | 1 | 4.0 min | not measured |
-| seq (Icarus, with Verilator beside it) | 1 | 4.5 min | not measured |
-| flow (Yosys and the OpenROAD flow on two cores) | 1 | 1.7 min | not measured |
-| faults (settle at 5 corners, seq, power) | 3 | 5.3 min in all | not measured |
-
-The whole of `.ci/run` took 1356 s on 8 cores in the run of commit 047179e, within the 30 minutes that CI aims at
-(the runs of commits f23c5fc and 26d09ca, before the model, sequencer and flow benches, took 1464 and 1884 s). The test-mode bench now takes three long holds in place of four
-(13.2 us in place of 17.4 us), and the whole-circuit benches simulate the transconductor and the switch with their
-fingers merged, without which a run of the extracted core took five times as long.
+The whole of `.ci/run` took 3163 s in the run above, on 8 cores that other work shared for part of it. That is over
+the 30 minutes that CI aims at, and the run was not repeated on an idle machine. The longest benches are the SFDR decks (5 corners and 10 mismatch samples), the
+test-mode bench (four long holds, 17.2 us a corner), the model bench at tt (seven block runs two at a time, then
+the model twice) and the planted faults, which rerun the settling row at every corner, the sequencer's bench, the
+power row and the model bench. The per-bench CPU time was not measured in this run.
 
 ## Set-up and use
 

@@ -60,64 +60,62 @@ The corners of the rows below are tt (1.8 V, 27 C), ss with high resistors and c
 ## Specification rows
 
 Every row of the specification, with its figure at the worst corner. "Extracted" means that the transconductor,
-switch, hold capacitors and resistor network are simulated from their drawn layout (capacitance only) and the rest
-as schematics with junction areas and estimated wire loads. Every row comes from the CI run of commit
-047179e (`.ci/run` on a clean clone, 1356 s), whose circuit is the one delivered.
+switch, hold capacitors and resistor network are simulated from their drawn layout, extracted flat (capacitance
+only), and the rest as schematics with junction areas and estimated wire loads. Every row comes from the run of
+`.ci/run` on a clean clone of commit 6727501, whose circuit is the one delivered.
 
 | Row | Limit | Worst | At | From |
 |---|---|---|---|---|
-| SFDR, 4.84375 MHz, 1 Vpp, 128 held samples | at least 60 dBc | 64.0 dBc | ff_hot | extracted |
-| SFDR, 10 fixed-seed mismatch samples | at least 60 dBc | 64.4 dBc | tt | extracted |
-| SFDR, 9.84375 MHz (stretch, gates nothing) | at least 66 dBc | 49.3 dBc, **unmet** | ff_hot | extracted |
-| Output noise estimate | at most 200 uV | 319 uV, **unmet** | ff_hot | extracted |
-| Settling of a 1 V step to 0.1% | at most 20 ns | 19.1 ns | ss_hot | extracted |
+| SFDR, 4.84375 MHz, 1 Vpp, 128 held samples | at least 60 dBc | 65.9 dBc | ss_cold | extracted |
+| SFDR, 10 fixed-seed mismatch samples | at least 60 dBc | 68.7 dBc | tt | extracted |
+| SFDR, 9.84375 MHz (stretch, gates nothing) | at least 66 dBc | 58.6 dBc, **unmet** | ss_cold | extracted |
+| Output noise estimate | at most 200 uV | 321.4 uV, **unmet** | ff_hot | extracted |
+| Settling of a 1 V step to 0.1% | at most 20 ns | 16.8 ns | ss_cold | extracted |
 | Track-loop phase margin | at least 50 deg | 51.3 deg | ff_hot | extracted |
-| Track-loop phase margin | at least 50 deg | 54.0 deg | ff_hot | schematic |
-| Local loop phase margin | at least 50 deg | 61.2 deg | ff_hot | extracted |
-| Worst CMFB phase margin | at least 50 deg | 70.6 deg | ff_cold | extracted |
+| Track-loop phase margin | at least 50 deg | 53.8 deg | ff_hot | schematic |
+| Local loop phase margin | at least 50 deg | 58.7 deg | ff_hot | extracted |
+| Worst CMFB phase margin | at least 50 deg | 72.7 deg | ff_cold | extracted |
 | Test buffer phase margin | at least 50 deg | 66.5 deg | ff_hot | extracted |
-| Hold amplifier loop through C_H, track and hold | at least 50 deg | 56.8 deg | ss_cold | extracted |
+| Hold amplifier loop through C_H, track and hold | at least 50 deg | 55.9 deg | ss_cold | extracted |
 | Start-up after a 1 us supply ramp | at most 2 us | 0.08 us | ss_cold | extracted |
-| Offset sigma, 30 fixed-seed samples | at most 4 mV | 3.29 mV (4.07 mV on the schematic) | tt | extracted |
-| Test pad against the core, 1 us into a hold | at most 2 mV | 1.54 mV | ss_cold | extracted |
-| Power, normal mode | at most 8 mW | 7.80 mW | tt | extracted |
-| Held-sample error, 312.5 kHz tone | at most 10 mV | 2.77 mV | ss_hot | extracted |
-| Model SFDR against the transistors' | at most 3 dB | 0.78 dB | tt | model and extracted |
+| Offset sigma, 30 fixed-seed samples | at most 4 mV | 3.35 mV | tt | schematic |
+| Test pad against the core's held value, 1 us into a hold | at most 2 mV | 0.90 mV | ss_hot | extracted |
+| Power, normal mode | at most 8 mW | 7.82 mW | tt | extracted |
+| Held-sample error, 312.5 kHz tone | at most 10 mV | 2.81 mV | ss_hot | extracted |
+| Model SFDR against the transistors' | at most 3 dB | 1.71 dB | tt | model and extracted |
 | Sequencer bench failures, Icarus and Verilator | 0 | 0 and 0 | | logic |
 | Sequencer outputs unknown after reset, Icarus | 0 | 0 | | logic |
-| Sequencer routed, violations | 0 | 0 | | OpenROAD |
-| Sequencer setup and hold slack, slow corner, 5% derate | at least 0 ns | 17.54 and 0.52 ns | ss 100 C 1.60 V | OpenROAD |
-| Sequencer setup and hold slack, fast corner, 5% derate | at least 0 ns | 18.96 and 0.12 ns | ff -40 C 1.95 V | OpenROAD |
+| Sequencer routed: violations; setup and hold slack, slow and fast corners, 5% derate | 0, at least 0 ns | 0; 17.54 and 0.52 ns; 18.96 and 0.12 ns | | OpenROAD |
 
-Two rows stay open. The noise estimate misses at every corner after three recorded attempts (`doc/noise.rst`);
-the budget there shows that the transconductor and the hold amplifier each need about four times their current,
-which the power row does not allow. The offset row is met by the fixed draw on the extracted core only (4.01 mV
-with a second seed, per-device budget 4.18 mV). The 9.84375 MHz stretch row is printed and gates nothing.
+The noise estimate misses at every corner and is locked as out of reach at 8 mW after three recorded attempts
+(`doc/noise.rst`). The loop's noise bandwidth, about 400 MHz, is set by the hold amplifier's output impedance, and
+with a noiseless ideal hold amplifier the rest of the circuit would still give 213 uV at ff_hot. The 9.84375 MHz
+stretch row is printed and gates nothing.
 
 ## Track-and-hold parameters
 
 Unless a line says otherwise these come from the model bench at tt with the core extracted (design-time run of
-`signoff sim signoff/anitrak.toml model --corner tt` on commit 6282558), whose block runs are listed under
-"Model" below.
+`signoff sim signoff/anitrak.toml model --corner tt` on commit 494e038), whose block runs are listed under
+"Model" below. "CI" names the run of the specification rows above, and "nyquist" the run of `make nyquist` on
+commit c0f4203.
 
 | Parameter | Typical (tt) | Worst or range | Note |
 |---|---|---|---|
-| Acquisition time, 1 V step to 0.1% | 14.8 ns | 19.1 ns (ss_hot, CI) | the track phase is 25 ns |
-| Slew rate, differential output | 0.35 V/ns | | from the same step |
-| Track-loop time constant | 2.08 ns | | lag of the output behind a 10 mV/ns ramp |
+| Acquisition time, 1 V step to 0.1% | 15.1 ns (CI) | 16.8 ns (ss_cold, CI) | the track phase is 25 ns |
+| Slew rate, differential output | 0.26 V/ns | | from the same step, lowered by the wrong-way kick at the track edge (about 0.21 V/ns read by hand) |
+| Track-loop time constant | 2.07 ns at zero, growing by 0.148 ns/V² with level | | lag of the output behind 10 mV/ns ramps at five levels |
 | Sampling instant in the model | 0.97 ns after the clock's falling edge at the pin | | the model samples its own lagging output then |
-| Aperture delay, input to held value | -1.11 ns | | the held value is the input 1.11 ns before the edge, the loop's lag less the switch delay |
-| Pedestal | 8 uV at zero, -0.178% of the level (-0.71 mV at 0.4 V) | | read 1 ns before the next track edge |
+| Pedestal | under 0.1 uV at zero, -0.18% of the level | | read 1 ns before the next track edge |
 | DC gain, track | 0.9993 | | third-order term 4.6e-4 /V² |
-| Droop over the 1 us test-mode hold, 125 C | | under 0.1 uV (ss_hot, ff_hot) | differential, no mismatch, zero input: a line fitted to 80 ns of a long hold (9e-12 and -2e-12 V/ns) and carried to 1 us; the test pad row, whose 1 us hold includes droop, gives 1.54 mV worst |
-| Hold-mode feedthrough, full scale, 4.84375 MHz | -51.5 dB | -48.8 dB (ss_hot), -45.8 dB (ff_hot) | output fundamental over input fundamental in a 525 ns hold |
-| Hold-mode feedthrough, full scale, 9.84375 MHz | -50.8 dB | -48.1 dB (ss_hot), -45.4 dB (ff_hot) | as above |
-| Noise density at 10 MHz, track, differential | 14.1 nV/rtHz | | `.noise` |
-| Output noise, estimate | 269 uV | 241 to 319 uV (CI) | track `.noise` to 1 GHz (266 uV) plus the hold capacitors' kT/C (38 uV, C_H 5.77 pF) |
-| SFDR, 4.84375 MHz | 73.8 dBc | 64.0 dBc (ff_hot, CI) | third harmonic |
-| SFDR, 9.84375 MHz | 50.1 dBc (`make records`, commit 7c667b4) | 49.3 dBc (ff_hot, CI) | third harmonic, stretch row unmet |
-| Power, normal mode, tone at 4.84375 MHz | 7.80 mW (CI) | | test buffers off |
-| Power, test mode | 10.87 mW | | design-time run of `benches/power.sp` with tst held high, commit 6282558 |
+| Output movement over the 1 us test-mode hold, full scale | 0.28 mV (CI) | 0.82 mV (ss_cold, CI), 0.13 to 0.82 mV over the corners | the core output 1 us after the sampling edge less the value the next stage reads 24 ns after it, with held values of -0.5, 0 and +0.5 V and the input at the far end (`testmode` bench, droop_mv) |
+| Hold-mode feedthrough, full scale, 4.84375 MHz | -65.5 dB (nyquist) | -55.6 dB (ss_cold) | output fundamental over input fundamental in a long hold |
+| Hold-mode feedthrough, full scale, 9.84375 MHz | -65.2 dB (nyquist) | -55.1 dB (ss_cold) | as above |
+| Noise density at 10 MHz, track, differential | 14.1 nV/rtHz | | `.noise`, schematic, commit c0f4203 |
+| Output noise, estimate | 271.6 uV (CI) | 243.8 to 321.4 uV (CI) | track `.noise` to 1 GHz plus the hold capacitors' kT/C |
+| SFDR, 4.84375 MHz | 73.0 dBc (CI) | 65.9 dBc (ss_cold, CI) | third harmonic |
+| SFDR, 9.84375 MHz | 65.5 dBc (CI) | 58.6 dBc (ss_cold, CI) | third harmonic, stretch row unmet |
+| Power, normal mode, tone at 4.84375 MHz | 7.82 mW (CI) | | test buffers off |
+| Power, test mode | 10.87 mW | | design-time run of `benches/power.sp` with tst held high on commit 6282558, before the hold shunt, not run again |
 | Start-up after a 1 us supply ramp | | 0.08 us (ss_cold, CI) | held samples within 10 mV |
 
 ### Noise
@@ -178,7 +176,7 @@ distinct phases. The tester reads both pads 1 us into each long hold.
 |---|---|
 | frame | 85 periods, 4.25 us |
 | long hold | 21 periods plus the half period before it, 1.075 us |
-| tester read | 1 us after freeze rises |
+| tester read | 1 us after the sampling edge that starts the long hold, on whose falling clock edge freeze also rises |
 | test_en asserted to tst high | 2 falling edges of clk |
 | test_en released to tst low | 2 falling edges |
 | test_en released to freeze low | 3 falling edges at most (150 ns) |
