@@ -139,8 +139,10 @@ its second entry, aimed at the row model_sfdr_level, is a listed miss in `signof
 
 `make crossed` runs the short benches at the crossings that the ranges allow, with the core drawn and extracted,
 outside CI (`corners/anitrak_crossed.toml`, commit 8322f4a, whose circuit equals that of 26d09ca, 7.6 minutes on
-8 cores). The limits are the specification's. These figures are of the circuit before the hold shunt and tie, and
-`make crossed` was not run again on the delivered circuit.
+8 cores). The limits are the specification's. The table is of the circuit before the hold shunt and tie. Run
+again on commit 12c066f (8 minutes), the same crossing of slow transistors with low passives gives 45.2 deg, 20.25 ns
+and a local loop of 49.5 deg, the noise estimate spans 219.6 to 360.5 uV, and at fs, 1.7 V, -40 C the hold
+amplifier's loop with the switch open gave no crossing to read. These stand in `signoff/pending`.
 
 | Row | ff 1.7 V 125 C | ss 1.9 V -40 C | sf -40 C | sf 125 C | fs -40 C | fs 125 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|---|---|---|---|
