@@ -237,8 +237,8 @@ reviewer has read it.
    * - 37
      - The planted fault (shunt gates swapped) was not shown to kill the loop.
      - medium
-     - With the gates swapped the shunt loads S in track, the track loop's crossing falls from 82 to 18 MHz at tt and the 1 V step takes 42.7 ns (schematic, design-time run), so the settling row catches it. The fault patches the schematic and the switch's layout script alike.
-     - ``[[fault]]`` tests/faults/shunt_on_track_phase.patch, fails spec:settle.
+     - With the gates swapped the shunt loads S in track, the track loop's crossing falls from 82 to 18 MHz at tt and the 1 V step takes 42.7 ns (schematic, design-time run) and 47.3 ns with the core extracted, so the settling row catches it. The fault patches the schematic and the switch's layout script alike, and CI caught it (run of commit 6727501).
+     - ``[[fault]]`` tests/faults/shunt_gate_on_trk.patch, fails spec:settle.
    * - 38
      - The plan listed the noise row among those that stay met at 319 uV, but its limit is 200 uV.
      - low
