@@ -322,6 +322,15 @@ than was drawn: S+ and S- of the switch got 41.05 and 42.5 um2 against 27.85 um2
 circuit of commit 9ddc234, design-time runs). Fix: ``layout/extract.tcl`` flattens each block before it extracts
 it, and the switch is written flat.
 
+Degenerated pairs slowed settling on the drawn core
+---------------------------------------------------
+
+Degenerating each G_mfb and G_mff unit with 820 ohm of res_high_po, with A's pair at 240 um, brought the offset
+budget from 3.71 to 2.75 mV and met every row on the schematic, but with the transconductor redrawn and extracted
+the 1 V step took 21.4 ns at ss_hot. The lower local-loop gain pulls the track loop's crossing down, and the
+wiring on y (146 to 166 fF a node) weighs more on a degenerated pair. The change was not kept (doc/offset.rst,
+attempts 1 to 3, design-time runs).
+
 A floating node in the reference divider
 ----------------------------------------
 
