@@ -382,6 +382,17 @@ too good at 2.34375 MHz, below the knee, where the transistors show a third harm
 does not carry. At ss_hot and ff_hot the model is 5.2 and 9.8 dB too good at 4.84375 MHz (commit d8b488d). These
 stand as the open item model_corners.
 
+The model missed the transistors by 13.6 dB once the hold error went
+--------------------------------------------------------------------
+
+With the hold shunt and tie, the model bench at tt (core extracted, circuit of commit c0f4203) fitted no G_mfb
+knee, and the model gave 86.6 dBc at 4.84375 MHz against the transistors' 73.0 dBc, so the model_sfdr row failed
+by 13.6 dB. The transistors' third harmonic is now made in track. A residue left by each step was too small to
+explain it (at most 60 uV), but ramps at five levels showed the sampling delay growing with the square of the
+level. Fix: the model's loop lag grows with level and each sample takes a settling residue, both fitted from a new
+step and ramp deck only (``benches/model/step.sp``). The row then gave 1.71 dB at tt (CI of commit 6727501). At
+ss_hot the fitted growth comes out negative and the model is 3.97 dB off (pending row model_corners).
+
 The model lost its sampling delay in Verilator
 ----------------------------------------------
 
