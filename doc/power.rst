@@ -7,7 +7,8 @@ The power row allows 8 mW at tt in normal mode with the test buffers off. The de
 The split below comes from the ``power`` bench's deck at tt with the drawn core extracted (the circuit of commit
 26d09ca), changed by hand to feed each block's vdd through its own 0 V source and to average each source's current
 over the same 0.25 to 1.05 us window as the bench. The 20 uA of ibias comes from the bench's own source and is not
-counted, as in the row.
+counted, as in the row. With the hold shunt, the tie across A's outputs and the trkb inverter, the row gives 7.82 mW (CI of commit
+6727501), 0.02 mW more, and the split below was not run again on that circuit.
 
 .. list-table::
    :header-rows: 1
