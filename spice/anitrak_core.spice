@@ -27,7 +27,7 @@ Cw_outp outp vss 30f $ wire
 Cw_outn outn vss 30f $ wire
 Cw_trk trk vss 25f $ wire
 Cw_hld hld vss 20f $ wire
-Cw_trkb trkb vss 20f $ wire
+Cw_trkb trkb vss 35f $ wire, about 200 um to the shunt and 150 um on to the tie in the transconductor, 0.1 fF/um
 Cw_mp mp vss 20f $ wire
 Cw_mn mn vss 20f $ wire
 Cw_padp padp vss 40f $ wire
