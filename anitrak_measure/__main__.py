@@ -86,6 +86,12 @@ def cmd_settle(args):
     value = settling.settling_time(t, out, args.start, final, abs(final) * args.fraction)
     print(f"settle_ns = {1e9 * value:.4f}")
     print(f"final_v = {final:.6f}")
+
+    # A slow undershoot follows the ringing and comes within 0.15 mV of the band at ss_hot, where a little
+    # more of it would move the settling figure by several ns, so its peak after the row's 20 ns is printed.
+    tail = settling.peak_error(t, out, final, args.start + args.tail_from, args.start + args.tail_to)
+    print(f"tail_peak_mv = {1e3 * tail:.4f}")
+    print(f"band_mv = {1e3 * abs(final) * args.fraction:.4f}")
     after = t >= args.start
     print(f"xcm_min_v = {data['xcm'][after].min():.4f}")
     print(f"xcm_max_v = {data['xcm'][after].max():.4f}")
@@ -129,6 +135,8 @@ def cmd_noise(args):
 
 
 def cmd_loop(args):
+    if args.log:
+        waveform.check_operating_point(args.log)
     margins = []
     for path in args.files:
         data = waveform.read_wrdata(path, ["b_re", "b_im", "c_re", "c_im"])
@@ -310,6 +318,8 @@ def main(argv=None):
     sub.add_argument("--final-from", type=float, required=True)
     sub.add_argument("--final-to", type=float, required=True)
     sub.add_argument("--fraction", type=float, default=1e-3)
+    sub.add_argument("--tail-from", type=float, default=20e-9, help="start of the tail window after --start")
+    sub.add_argument("--tail-to", type=float, default=30e-9, help="end of the tail window after --start")
     sub.set_defaults(run=cmd_settle)
 
     sub = commands.add_parser("feedthrough", help="output tone against input tone in each long hold")
@@ -327,6 +337,7 @@ def main(argv=None):
 
     sub = commands.add_parser("loop", help="phase margins of loops opened by double injection")
     sub.add_argument("files", nargs="+")
+    sub.add_argument("--log", help="the deck's ngspice log, which must show no transient operating point")
     sub.set_defaults(run=cmd_loop)
 
     sub = commands.add_parser("pad", help="test pad 1 us into each long hold against the core's held value")
@@ -363,7 +374,7 @@ def main(argv=None):
         args.file = str(_folder() / args.file)
     if getattr(args, "files", None):
         args.files = [path if os.path.isabs(path) else str(_folder() / path) for path in args.files]
-    for name in ("model_file", "noisy"):
+    for name in ("model_file", "noisy", "log"):
         if getattr(args, name, None) and not os.path.isabs(getattr(args, name)):
             setattr(args, name, str(_folder() / getattr(args, name)))
     if getattr(args, "cap_file", None) and not os.path.isabs(args.cap_file):

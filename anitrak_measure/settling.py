@@ -24,3 +24,15 @@ def settling_time(t, v, start, final, band):
     edge = final + band * np.sign(values[last] - final)
     fraction = (edge - values[last]) / (values[last + 1] - values[last])
     return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
+
+
+def peak_error(t, v, final, t_from, t_to):
+    """Signed largest error against `final` between t_from and t_to."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.size < 2 or t_from < t[0] or t_to > t[-1] or t_to <= t_from:
+        raise MeasureError(f"the window {t_from:.4g} to {t_to:.4g} s lies outside the record")
+    window = (t >= t_from) & (t <= t_to)
+    if window.sum() < 2:
+        raise MeasureError("fewer than two points in the window")
+    error = v[window] - final
+    return float(error[np.argmax(np.abs(error))])

@@ -65,3 +65,13 @@ def least(values):
     if not values or any(not math.isfinite(value) for value in values):
         raise MeasureError(f"cannot pick the least of {values}")
     return min(values)
+
+
+def check_operating_point(log):
+    """Fail when ngspice fell back to a transient operating point, which can leave a latch or a loop at a rail."""
+    log = Path(log)
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such file")
+    text = log.read_text(errors="replace")
+    if "Transient op" in text:
+        raise MeasureError(f"{log}: an operating point did not converge and was taken from a transient run")

@@ -34,6 +34,11 @@ rxdn bxn xdc 1g
 rxfp bxp outp 1g
 rxfn bxn outn 1g
 
+* With X on 1 Gohm paths alone, the hold run's operating point also has a solution with the outputs at the
+* rail, and at fs, 1.7 V, -40 C the solver fell into it through a transient operating point. Starting it
+* from the track values keeps it on the working one.
+.nodeset v(bxp)=0.5 v(bxn)=0.5 v(bxsp)=0.5 v(bxsn)=0.5 v(outp)=0.9 v(outn)=0.9
+
 .control
 * track loop
 alter vtp ac = 0.5

@@ -22,7 +22,7 @@ XMat ta ib vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=64 ad=46.4 as=47.85 pd
 * A's outputs tied in hold
 * With S shunted, A still saturated on the few tens of mV left across S, and leaving that state cost the
 * 1 V step 4 ns at ss_hot. Balanced, G_mfb and G_mff start each track phase from rest.
-XMyh ya trkb yb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ sized by runs: the 1 V step settled in 16.4 ns at ss_hot with it, extracted
+XMyh ya trkb yb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ sized by runs: the 1 V step settled in 16.4 ns at ss_hot with it, extracted; y sits 0.49 to 1.07 V over the corners, so it has 87 ohm cold and up to 900 ohm at fs 125 C, and A's gain in hold is 0.25 to 1.6 against 13 to 21 in track
 
 
 * feedback pair G_mfb, two units a side

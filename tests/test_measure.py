@@ -74,6 +74,30 @@ def test_settling_rejects_bad_arguments(band, start):
         settling.settling_time(t, np.zeros_like(t), start, 0.0, band)
 
 
+def tail_record(first, second):
+    t = np.linspace(0, 60e-9, 6001)
+    v = np.where((t > 20e-9) & (t < 22e-9), first, 0.0) + np.where((t > 30e-9) & (t < 32e-9), second, 0.0)
+    return t, 0.5 + v
+
+
+@pytest.mark.parametrize("first, second, peak", [(0.2e-3, -0.37e-3, -0.37e-3), (0.37e-3, -0.2e-3, 0.37e-3)])
+def test_tail_peak_keeps_the_sign_of_the_larger_error(first, second, peak):
+    t, v = tail_record(first, second)
+    assert settling.peak_error(t, v, 0.5, 15e-9, 40e-9) == pytest.approx(peak, rel=1e-9)
+
+
+def test_tail_peak_reads_only_its_window():
+    t, v = tail_record(0.2e-3, -0.37e-3)
+    assert settling.peak_error(t, v, 0.5, 15e-9, 25e-9) == pytest.approx(0.2e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("t_from, t_to", [(-1e-9, 10e-9), (50e-9, 70e-9), (30e-9, 20e-9), (10e-9, 10.001e-9)])
+def test_tail_peak_rejects_a_window_outside_the_record(t_from, t_to):
+    t, v = tail_record(0.0, 0.0)
+    with pytest.raises(MeasureError):
+        settling.peak_error(t, v, 0.5, t_from, t_to)
+
+
 def test_settling_fails_when_never_settled():
     t = np.linspace(0, 60e-9, 601)
     with pytest.raises(MeasureError):
@@ -200,6 +224,29 @@ def test_double_injection_in_ngspice(tmp_path):
     s = 2j * np.pi * data["x"]
     expected = 75 / (1 + s * 750 * 159.155e-12)
     assert np.allclose(gain, expected, rtol=1e-3)
+
+
+def loop_files(tmp_path, log_text):
+    f = np.logspace(3, 10, 281)
+    gain = 1e4 / (1 + 1j * f / 1e4) / (1 + 1j * f / 3e8)
+    # double injection at a break whose impedance ratio is 1e-3, as in the loaded-loop test above
+    zy = 1e-3
+    b, c = -(gain + zy) / (1 + gain + zy), -(1 + gain) / (1 + gain + zy)
+    write_columns(tmp_path / "track.txt", f, [b.real, b.imag, c.real, c.imag])
+    if log_text is not None:
+        (tmp_path / "run.log").write_text(log_text)
+    return [str(tmp_path / "track.txt"), "--log", str(tmp_path / "run.log")]
+
+
+def test_loop_command_reads_a_clean_log(tmp_path, capsys):
+    assert main(["loop"] + loop_files(tmp_path, "Note: Starting dynamic gmin stepping\nNo. of Data Rows : 1\n")) == 0
+    assert "track_pm_deg" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("log_text", ["Note: Transient op started\nNote: Transient op finished successfully\n", None])
+def test_loop_command_fails_on_a_transient_operating_point_or_no_log(tmp_path, capsys, log_text):
+    assert main(["loop"] + loop_files(tmp_path, log_text)) == 2
+    assert "Error:" in capsys.readouterr().out
 
 
 # waveforms and worst cases
@@ -417,6 +464,10 @@ def test_command_line_settle(tmp_path, capsys):
     assert main(["settle", str(tmp_path / "settle.txt"), "--start", "200.1e-9", "--final-from", "300e-9", "--final-to", "400e-9"]) == 0
     printed = capsys.readouterr().out
     assert f"settle_ns = {tau * np.log(2000) * 1e9:.2f}" in printed
+    # 20 ns after the start the exponential is still exp(-10) volts below its final value
+    tail = float(printed.split("tail_peak_mv = ")[1].split()[0])
+    assert tail == pytest.approx(-1e3 * np.exp(-10), rel=1e-2)
+    assert "band_mv = 0.5000" in printed
 
 
 def test_command_line_noise_prints_both_bands_and_the_density(tmp_path, capsys):
