@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BLOCKS := anitrak_hcap anitrak_rnet anitrak_switch anitrak_gm
 MERGED_BLOCKS := anitrak_gm anitrak_switch
 
-.PHONY: all seq layout layout-png sim test check crossed nyquist records clean
+.PHONY: all seq layout layout-png sim test check crossed nyquist power-split records clean
 
 all: seq
 
@@ -71,6 +71,10 @@ crossed: seq layout
 # outside CI
 nyquist: seq layout
 	$(SIGNOFF) run corners/anitrak_nyquist.toml
+
+# each block's supply current in normal mode at tt beside the power bench's total, outside CI
+power-split: seq layout
+	$(SIGNOFF) run corners/anitrak_power_split.toml
 
 # Records too long for CI: SFDR across the first Nyquist zone and a long spectrum from the model, with
 # transistor points, and the datasheet's plots in doc/plots
