@@ -1,10 +1,10 @@
 Design review
 =============
 
-The table has 38 rows. The plan was reviewed before design work by readers who had no part in it, and a second
+The table has 42 rows. The plan was reviewed before design work by readers who had no part in it, and a second
 review of the plan added two cases later. Rows 1 to 19 come from those reviews. Rows 20 to 33 are cases that the
 drawn blocks' own benches, the crossed corners, the model and the review of the first cut found afterwards, and rows
-34 to 38 come from the review of the hold-mode isolation plan at the end of this page. Each row gives the failing
+34 to 38 come from the review of the hold-mode isolation plan and rows 39 to 42 from the review of the hold tie, both at the end of this page. Each row gives the failing
 case as it was found, its severity, what the design does about it, and the run of the delivered circuit that covers
 it with its figure.
 
@@ -249,3 +249,46 @@ names, and no second reviewer has read it.
      - low
      - The noise row stays unmet against 200 uV. 319 uV at ff_hot is only the figure that this change must not worsen.
      - ``noise``: 321.4 uV at ff_hot (CI), out_of_reach in the locked file with its three records.
+
+Review of the hold tie
+----------------------
+
+The tie across A's outputs (XMyh, 10 um nfet_01v8_lvt on trkb) was built from runs after the review above. It was
+then read by one reviewer who had no part in it, with the requirements, the plan, the delivered netlists and the
+kit's model files, and who checked its cases with small ngspice sketches of their own (A alone at 12 corners, the
+clock edges with the real shunt, tie and trkb loads at 8 corners, and the settle deck with and without the tie).
+No case makes a row fail. The edge order holds at both clock edges at every corner run (the tie conducts 107 to
+168 ps after the track switch stops at the sampling edge, and is still closed when the switch starts to conduct
+at the track edge), the tie carries no common-mode current, its charge injection lands after the switch opens
+(about 0.17 mV on y), and its mismatch cannot reach the offset because it is off in track. The four findings are
+rows 39 to 42.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 39
+     - The tie's 4 ns gain at ss_hot is mostly the slow undershoot after the ringing dropping just inside the 0.5 mV band, not faster settling. The undershoot peaks at -0.37 mV with the tie (16.41 ns) and -0.59 mV without it (20.54 ns), core extracted, so 0.13 mV more of it, from a redraw or from mismatch, would move the settling figure by 2.5 to 4 ns. At ss transistors with low passives the tie does not help (20.23 against 20.11 ns).
+     - medium
+     - The ``settle`` bench now prints the tail's peak error from 16 to 30 ns after the track edge (tail_peak_mv) beside the band (band_mv), so each run shows how near the figure is to a jump. Where the undershoot comes from was not traced.
+     - ``settle`` at every corner in CI: tail_peak_mv and band_mv.
+   * - 40
+     - The plan's range for y's common mode (0.46 to 0.6 V) came from the folded-cascode A. With the delivered diode and cross-coupled loads y sits a pfet's Vsg below vdd, from 0.49 V (sf, -40 C) to 1.07 V (fs, 1.9 V, 125 C), so the tie has the least drive at the hot corners: 87 ohm at sf -40 C, 175 ohm at tt, 433 ohm at ss_hot and 802 to 899 ohm at fs 125 C. A's differential gain in hold is 0.25 to 1.63 against 13 to 21.5 in track, so G_mff rests at about a tenth of full steer at ss_hot and does not clip.
+     - low
+     - None needed for function. The tie's description here and in the transconductor's comments gives the delivered range.
+     - Reviewer's sketch of anitrak_gm alone at 12 corners. ``settle`` at every corner.
+   * - 41
+     - The trkb driver's comment gave about 0.3 pF of load. The shunt and tie take 144 to 148 fF of gate charge (the tie 8.9 fF of it), so with the 35 fF wire and the inverter's drains trkb carries about 0.19 pF.
+     - low
+     - Comment corrected. trkb rises in 128 to 181 ps and falls in 88 to 143 ps (10 to 90 %) over eight corners.
+     - Reviewer's sketch of anitrak_clkgen with the real loads at 8 corners.
+   * - 42
+     - The hold shunt's own worst corner is slow nfets with fast pfets at -40 C (138 ohm against 118 ohm at ss_cold), which no feedthrough or 9.84375 MHz SFDR run covered.
+     - low
+     - The corner fs_cold (fs, 1.7 V, -40 C) is added to ``make nyquist``. Its feedthrough is 4.4 dB worse than ss_cold's, as the shunt's resistance predicts, and the 9.84375 MHz tone meets 60 dBc there.
+     - ``signoff sim corners/anitrak_nyquist.toml sfdr_high feedthrough --corner fs_cold`` (design-time, commit cb368d9, core extracted): SFDR at 9.84375 MHz 70.0 dBc, feedthrough -51.0 dB at 4.84375 MHz and -50.7 dB at 9.84375 MHz, the worst of any corner run (pending row feedthrough).
