@@ -425,3 +425,25 @@ before commit 6282558). The first model carried a 60 ns pad time constant as a p
 the held output then moved by a few mV at the tone's rate, so a pad 60 ns behind it fell short. The model's
 defaults are now the model bench's tt figures (3.2 ns), the worst read is 0.63 mV (``seq``, design-time, commit
 d8b488d), and the transistors give 1.54 mV worst (``testmode`` at ss_cold, CI of f23c5fc).
+
+The track loop at slow transistors with low passives
+----------------------------------------------------
+
+At ss transistors with low passives, 1.7 V and 125 C the track loop had 45.2 deg and the 1 V step took 20.25 ns
+(``make crossed``, commit f3ff37d, core extracted), because the loop's crossing follows the passives (94 MHz there)
+while the local loop and the hold amplifier run on fixed currents and are slowest there. Three attempts are
+recorded in ``doc/attempts/crossed_margin_1.rst`` to ``crossed_margin_3.rst``: a lead resistor in series with
+C_H, the lead on part of C_H with longer nulling resistors in the hold amplifier, and more output-stage current.
+Each met the crossing, and each took the hold amplifier's loop through C_H at ss_cold to 30 to 44 deg or the power
+row to 8.25 mW (design-time runs on a scratch copy of commit 48467ff). None was kept, and the crossing stays in
+``signoff/pending``.
+
+The loop bench's hold run fell onto a rail at fs -40 C
+------------------------------------------------------
+
+At fs, 1.7 V, -40 C the ``loop`` bench's run with the switch open gave a loop gain of 4.2e-6 at 1 kHz, so no
+margin could be read (``make crossed``, commits 12c066f and f3ff37d, core extracted). In that run X has only
+1 Gohm paths to DC, the operating point has a second solution with both outputs near 1.68 V, gmin and source
+stepping failed, and ngspice took a transient operating point that landed there. The bench now starts its
+operating points from the track values with a ``.nodeset``, which gives 79.6 deg there (design-time, commit
+cb368d9), and every loop post reads the deck's log and fails when an operating point was taken from a transient.
