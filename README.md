@@ -97,9 +97,18 @@ over the five corners:
 | 9.84375 MHz | **58.6 dBc** | ss_cold | 58.6 to 67.9 | -55.1 dB | ss_cold | -71.5 to -55.1 |
 
 The rows of that configuration are the project's own: SFDR of at least 60 dBc at each tone, and the aim of -70 dB
-for feedthrough. Before the shunt the tt figures were 81.0, 73.8, 53.2 and 50.1 dBc and -51.5 dB. The misses
-(9.84375 MHz at ss_cold, feedthrough at four corners) stand in `signoff/pending`, and the datasheet has every
-corner.
+for feedthrough. Before the shunt the tt figures were 81.0, 73.8, 53.2 and 50.1 dBc and -51.5 dB. That run is of
+the circuit before trkb's wire estimate went from 20 to 35 fF, and was not repeated. The corner at which the
+hold shunt has least gate drive, fs at 1.7 V and -40 C, has since been added to the configuration, and there the
+9.84375 MHz tone gives 70.0 dBc and the feedthrough is -51.0 and -50.7 dB at 4.84375 and 9.84375 MHz, the worst of
+any corner (design-time run of `signoff sim corners/anitrak_nyquist.toml sfdr_high feedthrough --corner
+fs_cold` on commit cb368d9). The misses (9.84375 MHz at ss_cold, feedthrough at five of the six corners) stand
+in `signoff/pending`, and the datasheet has every corner.
+
+`make sfdr-mismatch` runs the SFDR row with the ten fixed-seed mismatch samples at ss_hot and ff_hot, outside CI
+(`corners/anitrak_sfdr_mismatch.toml`, commit 7bff86a, core extracted, 30 minutes on 8 cores shared with other
+work). Every sample meets 60 dBc. The worst sample at ss_hot is sample 8 with 60.4 dBc (62.9 to 80.1 dBc for the
+others), and at ff_hot it is sample 8 with 65.4 dBc (66.1 to 72.3 dBc), the third harmonic in both.
 
 Each drawn block is also signed off alone in the same CI run:
 
@@ -138,27 +147,29 @@ its second entry, aimed at the row model_sfdr_level, is a listed miss in `signof
 ### Crossed corners
 
 `make crossed` runs the short benches at the crossings that the ranges allow, with the core drawn and extracted,
-outside CI (`corners/anitrak_crossed.toml`, commit 8322f4a, whose circuit equals that of 26d09ca, 7.6 minutes on
-8 cores). The limits are the specification's. The table is of the circuit before the hold shunt and tie. Run
-again on commit 12c066f (8 minutes), the same crossing of slow transistors with low passives gives 45.2 deg, 20.25 ns
-and a local loop of 49.5 deg, the noise estimate spans 219.6 to 360.5 uV, and at fs, 1.7 V, -40 C the hold
-amplifier's loop with the switch open gave no crossing to read. These stand in `signoff/pending`.
+outside CI (`corners/anitrak_crossed.toml`, commit f3ff37d, 10.5 minutes on 8 cores shared with other work). The
+limits are the specification's. At fs, 1.7 V, -40 C the loop bench's hold run fell onto a rail through a transient
+operating point in that run; its figure is from the mended bench (design-time run on commit cb368d9).
 
 | Row | ff 1.7 V 125 C | ss 1.9 V -40 C | sf -40 C | sf 125 C | fs -40 C | fs 125 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|---|---|---|---|
-| settling (ns) | 17.2 | 12.6 | 13.8 | 17.1 | 14.5 | 17.5 | **20.3** | 15.1 |
-| track loop and hold amplifier (deg) | 56.9 | 57.9 | 51.3 | 57.1 | 62.0 | 54.3 | **45.2** | 51.8 |
-| local loop (deg) | 69.0 | 63.8 | 66.4 | 66.5 | 66.5 | 68.3 | 51.7 | 59.7 |
-| worst CMFB (deg) | 86.7 | 70.0 | 70.4 | 87.0 | 78.8 | 85.8 | 87.5 | 74.4 |
+| settling (ns) | 17.9 | 12.8 | 13.7 | 16.8 | 14.9 | 18.1 | **20.25** | 15.2 |
+| track loop and hold amplifier (deg) | 56.9 | 57.0 | 50.3 | 57.2 | 62.0 | 54.3 | **45.2** | 59.9 |
+| local loop (deg) | 66.1 | 58.8 | 61.8 | 63.5 | 62.3 | 65.5 | **49.5** | 55.4 |
+| worst CMFB (deg) | 86.7 | 72.1 | 72.6 | 88.7 | 80.7 | 85.9 | 87.4 | 76.2 |
 | test buffer (deg) | 72.4 | 74.1 | 72.5 | 71.8 | 72.9 | 71.6 | 63.6 | 85.0 |
-| start-up (us) | 0 | 0 | 0.075 | 0 | 0 | 0 | 0 | 0 |
-| held-sample error (mV) | 2.24 | 1.46 | 1.44 | 2.78 | 1.46 | 2.37 | 2.73 | 1.91 |
-| noise estimate (uV) | 300 | 248 | 261 | 315 | 237 | 301 | 356 | 218 |
+| start-up (us) | 0 | 0 | 0.13 | 0 | 0 | 0 | 0 | 0 |
+| held-sample error (mV) | 2.27 | 1.46 | 1.47 | 2.86 | 1.53 | 2.41 | 2.82 | 1.91 |
+| noise estimate (uV) | 302 | 252 | 266 | 318 | 240 | 303 | 360 | 220 |
 
-The sf and fs corners run at 1.7 V, and the passives corners at the supply and temperature of the locked corner
-of their process. Slow transistors with fast passives at 1.7 V and 125 C miss the track loop's margin and the
-settling row, because the loop is fastest there while the local loop and the hold amplifier are slowest. Both stand
-in `signoff/pending` with the noise row.
+The sf and fs corners run at 1.7 V, and the passives corners at the supply and temperature of the locked corner of
+their process. Slow transistors with fast passives at 1.7 V and 125 C miss the track loop's margin, the local
+loop's and the settling row, because the track loop's crossing follows the passives (94 MHz there) while the local
+loop and the hold amplifier run on fixed currents and are slowest there. Three attempts are recorded in
+`doc/attempts/crossed_margin_1.rst` to `crossed_margin_3.rst`: a lead resistor in series with C_H, the lead on
+part of C_H with longer nulling resistors, and more current in the hold amplifier's output stage. Each met the
+crossing, and each took the hold amplifier's loop through C_H at ss_cold to 30 to 44 deg or the power row to
+8.25 mW, so none was kept. The misses stand in `signoff/pending` with the noise row.
 
 ### CI time
 
