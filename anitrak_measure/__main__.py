@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, feedthrough, loop, model_params, noise, settling, spectrum, waveform
+from . import MeasureError, dynamic, feedthrough, loop, model_params, noise, response, settling, spectrum, waveform
 
 READ_BEFORE_TRACK = 1e-9
 # Noise below this is printed apart, because above the track loop's crossing the hold amplifier dominates.
@@ -126,6 +126,78 @@ def cmd_noise(args):
     print(f"ch_pf = {1e12 * estimate['capacitance']:.4f}")
     print(f"ktc_uv = {1e6 * estimate['hold']:.3f}")
     print(f"noise_uv = {1e6 * estimate['total']:.3f}")
+
+
+def frequency_label(frequency):
+    """A figure's name for a frequency: 100k for 100 kHz, 9m9 for 9.9 MHz, 20m for 20 MHz."""
+    unit, scale = ("k", 1e3) if frequency < 1e6 else ("m", 1e6)
+    text = f"{frequency / scale:.6g}"
+    return text.replace(".", unit) if "." in text else text + unit
+
+
+def cmd_dynamic(args):
+    data = waveform.read_wrdata(args.file, ["clk", "out"])
+    _, held = held_values(data["x"], data["clk"], data["out"], _vdd(args), args.skip)
+    if held.size < args.count:
+        raise MeasureError(f"{held.size} held values, {args.count} needed")
+    record = held[:args.count]
+    amplitude, _ = spectrum.tone(record, args.cycles)
+    thd, levels = spectrum.thd(record, args.cycles)
+    estimate = noise_estimate(args.noise_file, args.cap_file, celsius=args.temp)
+    snr = dynamic.snr_db(amplitude, estimate["total"])
+    print(f"tone_v = {amplitude:.6f}")
+    for harmonic, level in levels.items():
+        print(f"h{harmonic}_dbc = {level:.3f}")
+    print(f"thd_dbc = {thd:.3f}")
+    print(f"noise_uv = {1e6 * estimate['total']:.3f}")
+    print(f"snr_estimate_db = {snr:.3f}")
+    print(f"sinad_estimate_db = {dynamic.sinad_db(snr, thd):.3f}")
+
+
+def cmd_ripple(args):
+    data = waveform.read_wrdata(args.file, ["clk", "out", "disturbance"])
+    reads, held = held_values(data["x"], data["clk"], data["out"], _vdd(args), args.skip)
+    if held.size < args.count:
+        raise MeasureError(f"{held.size} held values, {args.count} needed")
+    reads, held = reads[:args.count], held[:args.count]
+    period = np.diff(reads)
+    if np.any(np.abs(period * args.rate - 1) > 1e-2):
+        raise MeasureError(f"the held values are not spaced at {args.rate:.9g} S/s")
+    disturbance = waveform.value_at(data["x"], data["disturbance"], reads)
+    figures = []
+    for frequency in args.frequencies:
+        figure = dynamic.rejection_db(held, disturbance, frequency, args.rate)
+        print(f"{args.name}_{frequency_label(frequency)}_db = {figure:.3f}")
+        figures.append(figure)
+    print(f"{args.name}_db = {max(figures):.3f}")
+
+
+def cmd_bandwidth(args):
+    data = waveform.read_wrdata(args.file, ["out_re", "out_im", "pin_re", "pin_im", "source_re", "source_im"])
+    out = data["out_re"] + 1j * data["out_im"]
+    transfer = out / (data["pin_re"] + 1j * data["pin_im"])
+    edge, gain, peaking = response.bandwidth(data["x"], transfer)
+    print(f"bandwidth_mhz = {edge / 1e6:.3f}")
+    print(f"gain_db = {gain:.4f}")
+    print(f"peaking_db = {peaking:.3f}")
+    print(f"delay_1m_ns = {1e9 * response.delay_at(data['x'], transfer, 1e6):.4f}")
+    edge, gain, _ = response.bandwidth(data["x"], out / (data["source_re"] + 1j * data["source_im"]))
+    print(f"bandwidth_source_mhz = {edge / 1e6:.3f}")
+    print(f"gain_source_db = {gain:.4f}")
+
+
+def cmd_fpbw(args):
+    if len(args.files) != len(args.frequencies):
+        raise MeasureError(f"{len(args.files)} files for {len(args.frequencies)} tones")
+    amplitudes = []
+    for path, frequency in zip(args.files, args.frequencies):
+        data = waveform.read_wrdata(path, ["out", "pin"])
+        amplitude = response.track_amplitude(data["x"], data["out"], frequency, args.periods)
+        pin = response.track_amplitude(data["x"], data["pin"], frequency, args.periods)
+        print(f"out_{frequency_label(frequency)}_v = {amplitude:.5f}")
+        print(f"pin_{frequency_label(frequency)}_v = {pin:.5f}")
+        amplitudes.append(amplitude)
+    print(f"fpbw_mhz = {response.full_power_bandwidth(args.frequencies, amplitudes) / 1e6:.3f}")
 
 
 def cmd_loop(args):
@@ -325,6 +397,35 @@ def main(argv=None):
     sub.add_argument("--temp", type=float)
     sub.set_defaults(run=cmd_noise)
 
+    sub = commands.add_parser("dynamic", help="THD of held values of a coherent tone, SNR and SINAD estimates")
+    sub.add_argument("file")
+    sub.add_argument("--noise-file", required=True)
+    sub.add_argument("--cap-file", required=True)
+    sub.add_argument("--cycles", type=int, required=True)
+    sub.add_argument("--count", type=int, default=128)
+    sub.add_argument("--skip", type=int, default=0)
+    sub.add_argument("--temp", type=float)
+    sub.set_defaults(run=cmd_dynamic)
+
+    sub = commands.add_parser("ripple", help="a disturbance's tones in the held output, over the disturbance")
+    sub.add_argument("file")
+    sub.add_argument("--name", required=True, help="prefix of the figures, such as psrr")
+    sub.add_argument("--frequencies", type=float, nargs="+", required=True)
+    sub.add_argument("--rate", type=float, default=20e6)
+    sub.add_argument("--count", type=int, required=True)
+    sub.add_argument("--skip", type=int, default=0)
+    sub.set_defaults(run=cmd_ripple)
+
+    sub = commands.add_parser("bandwidth", help="-3 dB frequency of the output over the input, from an AC run")
+    sub.add_argument("file")
+    sub.set_defaults(run=cmd_bandwidth)
+
+    sub = commands.add_parser("fpbw", help="full-power bandwidth from tones in track, one file each")
+    sub.add_argument("files", nargs="+")
+    sub.add_argument("--frequencies", type=float, nargs="+", required=True)
+    sub.add_argument("--periods", type=int, default=2, help="whole periods at each file's end that are read")
+    sub.set_defaults(run=cmd_fpbw)
+
     sub = commands.add_parser("loop", help="phase margins of loops opened by double injection")
     sub.add_argument("files", nargs="+")
     sub.set_defaults(run=cmd_loop)
@@ -366,8 +467,9 @@ def main(argv=None):
     for name in ("model_file", "noisy"):
         if getattr(args, name, None) and not os.path.isabs(getattr(args, name)):
             setattr(args, name, str(_folder() / getattr(args, name)))
-    if getattr(args, "cap_file", None) and not os.path.isabs(args.cap_file):
-        args.cap_file = str(_folder() / args.cap_file)
+    for name in ("cap_file", "noise_file"):
+        if getattr(args, name, None) and not os.path.isabs(getattr(args, name)):
+            setattr(args, name, str(_folder() / getattr(args, name)))
     try:
         args.run(args)
     except MeasureError as error:
