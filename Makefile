@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BLOCKS := anitrak_hcap anitrak_rnet anitrak_switch anitrak_gm
 MERGED_BLOCKS := anitrak_gm anitrak_switch
 
-.PHONY: all seq layout layout-png sim test check crossed nyquist records clean
+.PHONY: all seq layout layout-png sim test check crossed nyquist datasheet sfdr-mismatch records clean
 
 all: seq
 
@@ -71,6 +71,17 @@ crossed: seq layout
 # outside CI
 nyquist: seq layout
 	$(SIGNOFF) run corners/anitrak_nyquist.toml
+
+# Datasheet figures at the locked corners, core drawn and extracted, and their plots, outside CI. Two
+# simulations run at a time because the machine is shared. The plots are made even when a row fails.
+DATASHEET_JOBS ?= 2
+datasheet: seq layout
+	@status=0; $(SIGNOFF) run -j $(DATASHEET_JOBS) corners/anitrak_datasheet.toml || status=1; \
+	$(PYTHON) doc/plots/datasheet_plots.py build/signoff/anitrak_datasheet doc/plots || status=1; exit $$status
+
+# SFDR with 10 fixed-seed mismatch samples at ff_hot and ss_hot, outside CI
+sfdr-mismatch: seq layout
+	$(SIGNOFF) run -j $(DATASHEET_JOBS) corners/anitrak_sfdr_mismatch.toml
 
 # Records too long for CI: SFDR across the first Nyquist zone and a long spectrum from the model, with
 # transistor points, and the datasheet's plots in doc/plots
