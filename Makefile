@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BLOCKS := anitrak_hcap anitrak_rnet anitrak_switch anitrak_gm
 MERGED_BLOCKS := anitrak_gm anitrak_switch
 
-.PHONY: all seq layout layout-png sim test check crossed nyquist power-split records clean
+.PHONY: all seq layout layout-png sim test check crossed nyquist power-split datasheet sfdr-mismatch records clean
 
 all: seq
 
@@ -75,6 +75,17 @@ nyquist: seq layout
 # each block's supply current in normal mode at tt beside the power bench's total, outside CI
 power-split: seq layout
 	$(SIGNOFF) run corners/anitrak_power_split.toml
+
+# Datasheet figures at the locked corners, core drawn and extracted, and their plots, outside CI. The plots
+# are made even when a row fails.
+DATASHEET_JOBS ?= $(shell nproc)
+datasheet: seq layout
+	@status=0; $(SIGNOFF) run -j $(DATASHEET_JOBS) corners/anitrak_datasheet.toml || status=1; \
+	$(PYTHON) doc/plots/datasheet_plots.py build/signoff/anitrak_datasheet doc/plots || status=1; exit $$status
+
+# SFDR with 10 fixed-seed mismatch samples at ff_hot and ss_hot, outside CI
+sfdr-mismatch: seq layout
+	$(SIGNOFF) run -j $(DATASHEET_JOBS) corners/anitrak_sfdr_mismatch.toml
 
 # Records too long for CI: SFDR across the first Nyquist zone and a long spectrum from the model, with
 # transistor points, and the datasheet's plots in doc/plots
