@@ -44,12 +44,17 @@ def sample_instants(t, clk, vdd, reads):
     return falls[index]
 
 
-def cmd_sfdr(args):
-    data = waveform.read_wrdata(args.file, ["clk", "out"])
-    _, held = held_values(data["x"], data["clk"], data["out"], _vdd(args), args.skip)
+def held_record(args, names=("clk", "out")):
+    """The file's columns, and the instants and values of the first args.count held values."""
+    data = waveform.read_wrdata(args.file, list(names))
+    reads, held = held_values(data["x"], data["clk"], data["out"], _vdd(args), args.skip)
     if held.size < args.count:
         raise MeasureError(f"{held.size} held values, {args.count} needed")
-    record = held[:args.count]
+    return data, reads[:args.count], held[:args.count]
+
+
+def cmd_sfdr(args):
+    _, _, record = held_record(args)
     dbc, spur = spectrum.sfdr(record, args.cycles)
     print(f"sfdr_dbc = {dbc:.3f}")
     print(f"spur_bin = {spur}")
@@ -142,11 +147,7 @@ def frequency_label(frequency):
 
 
 def cmd_dynamic(args):
-    data = waveform.read_wrdata(args.file, ["clk", "out"])
-    _, held = held_values(data["x"], data["clk"], data["out"], _vdd(args), args.skip)
-    if held.size < args.count:
-        raise MeasureError(f"{held.size} held values, {args.count} needed")
-    record = held[:args.count]
+    _, _, record = held_record(args)
     amplitude, _ = spectrum.tone(record, args.cycles)
     thd, levels = spectrum.thd(record, args.cycles)
     estimate = noise_estimate(args.noise_file, args.cap_file, celsius=args.temp)
@@ -161,11 +162,7 @@ def cmd_dynamic(args):
 
 
 def cmd_ripple(args):
-    data = waveform.read_wrdata(args.file, ["clk", "out", "disturbance"])
-    reads, held = held_values(data["x"], data["clk"], data["out"], _vdd(args), args.skip)
-    if held.size < args.count:
-        raise MeasureError(f"{held.size} held values, {args.count} needed")
-    reads, held = reads[:args.count], held[:args.count]
+    data, reads, held = held_record(args, ("clk", "out", "disturbance"))
     period = np.diff(reads)
     if np.any(np.abs(period * args.rate - 1) > 1e-2):
         raise MeasureError(f"the held values are not spaced at {args.rate:.9g} S/s")

@@ -9,29 +9,7 @@ for tool in ngspice "$iverilog" vvp python3; do
   command -v "$tool" > /dev/null || { echo "missing tool: $tool"; exit 1; }
 done
 
-# deck with signoff's header and cells, project includes made absolute
-build_deck() {
-  local deck=$1 name=$2 here
-  here=$(cd "$(dirname "$deck")" && pwd)
-  {
-    echo "* $name for the model"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    tail -n +2 "$deck" | sed -E "s|^\.include +([^/ ][^ ]*)|.include $here/\1|"
-  } > "$work/$name.sp"
-}
-
-run_deck() {
-  local name=$1
-  if ! (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1); then
-    echo "ngspice failed on $name"; tail -20 "$work/$name.log"; return 1
-  fi
-  if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector|Transient op' "$work/$name.log"; then
-    echo "ngspice reported an error on $name"
-    grep -E '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector|Transient op' "$work/$name.log"
-    return 1
-  fi
-}
+source "$root/benches/include/decks.sh"
 
 # transistors' SFDR and then the step deck in the background, block runs in turn
 build_deck benches/model/sfdr.sp sfdr
