@@ -189,10 +189,18 @@ command come with the machine; Python packages are installed by `.ci/run` from
     make sim     # the whole track-and-hold at typical, core drawn: function, SFDR, noise, settling and power
     make test    # what CI runs: layouts, measurement tests, signoff run on every configuration, the open items
 
-Both build the layouts first (`make layout`, a few seconds). `make crossed` runs the crossed corners, `make nyquist` the SFDR at four tones across the first
-Nyquist zone and the hold-mode feedthrough at the locked corners,
-`make records` runs the model's records and renews the datasheet's plots (about 10 minutes), and `make layout-png`
-renews the pictures of the drawn blocks.
+Both build the layouts first (`make layout`, a few seconds). These targets run outside CI, and the README and
+the datasheet quote their last runs:
+
+| Target | What it runs |
+|---|---|
+| `make crossed` | the short benches at the crossed corners (`corners/anitrak_crossed.toml`) |
+| `make nyquist` | SFDR at four tones across the first Nyquist zone and the hold-mode feedthrough, at the locked corners and at fs, 1.7 V, -40 C |
+| `make sfdr-mismatch` | the SFDR row with ten fixed-seed mismatch samples at ss_hot and ff_hot |
+| `make datasheet` | the datasheet's figures (bandwidth, THD, SNR and SINAD estimates, supply and common-mode rejection, input common-mode range, power in both modes) and their plots |
+| `make power-split` | each block's supply current at tt beside the power bench's total |
+| `make records` | the model's records and the datasheet's model plots (about 10 minutes) |
+| `make layout-png` | the pictures of the drawn blocks |
 
 `signoff` is the project's sign-off command and is needed to run either target. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
@@ -208,9 +216,9 @@ which `make test` prints. The project writes no checks of its own for what `sign
 | `spice/` | one hand-written subcircuit per block, `anitrak_core` (loops brought out in pairs) and the top level `anitrak` |
 | `benches/` | plain ngspice decks of the whole circuit, one per figure, and one deck per drawn block alone; `benches/model/` the model's block runs and its bench, `benches/seq/` the sequencer's self-checking bench and reset test |
 | `layout/` | one Magic Tcl script per drawn block with its picture, the extraction script and the finger merge |
-| `anitrak_measure/` | coherent FFT, settling, noise integration and loop gain, in Python |
+| `anitrak_measure/` | coherent FFT, THD, settling, noise integration, loop gain, bandwidth and rejection, in Python |
 | `rtl/` | the test-mode sequencer `anitrak_seq` |
 | `signoff/` | the locked limits, the whole circuit's configuration, one configuration per drawn block, the pending list |
-| `corners/` | the crossed corners and the first Nyquist zone, configurations of the project's own that CI does not run |
+| `corners/` | configurations of the project's own that CI does not run: crossed corners, first Nyquist zone, SFDR with mismatch at the hot corners, datasheet figures, power split |
 | `tests/` | tests of the measurement code, the model's parameter extraction and the finger merge, and the planted faults |
-| `doc/` | design review table, failure notes, and the noise and power budgets |
+| `doc/` | design review table, failure notes, the noise, offset and power budgets, and in `doc/attempts/` the records of the attempts at rows that stay unmet |

@@ -184,10 +184,10 @@ distinct phases. The tester reads both pads 1 us into each long hold.
 
 The sequencer's self-checking bench (`benches/seq/seq_tb.sv`, around the sequencer and the model) checks the frame
 pattern, that each long hold lasts at least 1 us with the output within 10 mV of its value, that the pad is within
-2 mV of the held output at the read instant once the offset at zero input is removed (0.63 mV at worst), that the
-128 reads form a coherent record of the tone, that normal mode never freezes, and the return to normal mode. It
-gives 0 failures in Icarus and in Verilator, and the reset test in Icarus finds no unknown output in 764 checks
-(design-time run on commit d8b488d).
+2 mV of the held output at the read instant once the offset at zero input is removed (0.034 mV at worst with the
+present model), that the 128 reads form a coherent record of the tone, that normal mode never freezes, and the
+return to normal mode. It gives 0 failures in Icarus and in Verilator, and the reset test in Icarus finds no
+unknown output in 764 checks (design-time run of `signoff sim signoff/anitrak.toml seq` on commit 48467ff).
 
 The sequencer goes through Yosys (`read_slang`) and the stock OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`):
 63 cells on a 50 x 50 um die, routed without violation. The slow corner is the kit's ss view at 100 C and 1.60 V,
