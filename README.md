@@ -39,50 +39,58 @@ configuration of its own with DRC, LVS and one row on the block alone.
 
 ## Results
 
-The figures come from a run of `.ci/run` on a clean clone of commit 6727501 with an empty HOME (8 cores, shared
-with other work, 3163 s), in which the four drawn blocks are extracted flat (capacitance only) and the bias,
-hold amplifier, clock generator, test mux and test buffers are schematics with junction areas and estimated wire
-loads. The offset row and the second track-loop row run every block on its schematic, as their definitions ask.
-Worst is over the five corners (tt 1.8 V 27 C, ss 1.7 V 125 C and -40 C, ff 1.9 V -40 C and 125 C) unless a row
-says otherwise. The circuit was not run in full on its schematics for this commit.
+The extracted column comes from a run of `.ci/run` on a clean clone of commit 3a31b80 with an empty HOME (8 cores,
+two of them busy with the datasheet's runs, 3021 s), in which the four drawn blocks are extracted flat
+(capacitance only) and the bias, hold amplifier, clock generator, test mux and test buffers are schematics with
+junction areas and estimated wire loads. The offset row and the second track-loop row run every block on its
+schematic, as their definitions ask. The schematic column is the same benches with every block on its schematic
+(design-time run of `signoff sim signoff/anitrak.toml sfdr sfdr_high noise settle loop local cmfb buffer testmode
+power function startup --schematic` on commit 7bff86a, whose circuit equals that of 3a31b80). Worst is over the
+five corners (tt 1.8 V 27 C, ss 1.7 V 125 C and -40 C, ff 1.9 V -40 C and 125 C) unless a row says otherwise.
 
-| Row | Limit | Worst | Where | Range | Status |
-|---|---|---|---|---|---|
-| SFDR, 4.84375 MHz, 1 Vpp | at least 60 dBc | 65.9 dBc | ss_cold | 65.9 to 73.0 | met |
-| SFDR, 10 mismatch samples | at least 60 dBc | 68.7 dBc | tt | 68.7 to 84.6 | met |
-| SFDR, 9.84375 MHz (stretch) | at least 66 dBc | 58.6 dBc | ss_cold | 58.6 to 67.9 | missed, gates nothing |
-| Output noise estimate | at most 200 uV | 321.4 uV | ff_hot | 243.8 to 321.4 | missed, out of reach at 8 mW |
-| Settling, 1 V step to 0.1% | at most 20 ns | 16.8 ns | ss_cold | 12.6 to 16.8 | met |
-| Track-loop phase margin | at least 50 deg | 51.3 deg | ff_hot | 51.3 to 62.0 | met |
-| Track-loop phase margin on the schematic netlists | at least 50 deg | 53.8 deg | ff_hot | 53.8 to 63.8 | met |
-| Local loop phase margin | at least 50 deg | 58.7 deg | ff_hot | 58.7 to 65.8 | met |
-| Worst CMFB phase margin | at least 50 deg | 72.7 deg | ff_cold | 72.7 to 91.9 | met |
-| Test buffer phase margin | at least 50 deg | 66.5 deg | ff_hot | 66.5 to 78.5 | met |
-| Hold amplifier loop through C_H, switch closed | at least 50 deg | 55.9 deg | ss_cold | 55.9 to 72.4 | met |
-| Hold amplifier loop through C_H, switch open | at least 50 deg | 78.0 deg | ss_cold | 78.0 to 101.0 | met |
-| Start-up after a 1 us ramp | at most 2 us | 0.08 us | ss_cold | 0 to 0.08 | met |
-| Offset, sigma of 30 samples on the schematic | at most 4 mV | 3.35 mV | tt | | met |
-| Test pad against the core's held value | at most 2 mV | 0.90 mV | ss_hot | 0.14 to 0.90 | met |
-| Power, normal mode | at most 8 mW | 7.82 mW | tt only | | met |
-| Held-sample error, typical | at most 10 mV | 1.62 mV | tt | | met |
-| Held-sample error | at most 10 mV | 2.81 mV | ss_hot | 1.40 to 2.81 | met |
-| Model SFDR against the transistors', tt | at most 3 dB | 1.71 dB | tt only | | met |
-| Sequencer bench failures, Icarus and Verilator | 0 | 0 and 0 | logic | | met |
-| Sequencer outputs unknown after reset | 0 | 0 | logic | | met |
-| Sequencer routed: violations, setup and hold slack (slow, fast, 5% derate) | 0, at least 0 ns | 0; 17.54 and 0.52 ns; 18.96 and 0.12 ns | sky130_fd_sc_hd | | met |
+| Row | Limit | Extracted, worst | Where | Range | Schematic, worst | Where | Status |
+|---|---|---|---|---|---|---|---|
+| SFDR, 4.84375 MHz, 1 Vpp | at least 60 dBc | 65.9 dBc | ss_cold | 65.9 to 72.8 | 66.2 dBc | ss_cold | met |
+| SFDR, 10 mismatch samples | at least 60 dBc | 68.7 dBc | tt | 68.7 to 86.4 | 67.0 dBc | tt | met |
+| SFDR, 9.84375 MHz (stretch) | at least 66 dBc | 58.5 dBc | ss_cold | 58.5 to 69.8 | 58.6 dBc | ss_cold | missed, gates nothing |
+| Output noise estimate | at most 200 uV | 321.4 uV | ff_hot | 243.8 to 321.4 | 327.4 uV | ff_hot | missed, out of reach at 8 mW |
+| Settling, 1 V step to 0.1% | at most 20 ns | 16.8 ns | ss_cold | 12.6 to 16.8 | 16.7 ns | ss_hot | met |
+| Track-loop phase margin | at least 50 deg | 51.3 deg | ff_hot | 51.3 to 62.0 | 53.8 deg | ff_hot | met |
+| Track-loop phase margin on the schematic netlists | at least 50 deg | | | | 53.8 deg | ff_hot | met |
+| Local loop phase margin | at least 50 deg | 58.7 deg | ff_hot | 58.7 to 65.8 | 62.2 deg | ff_cold | met |
+| Worst CMFB phase margin | at least 50 deg | 72.7 deg | ff_cold | 72.7 to 91.9 | 71.1 deg | ff_cold | met |
+| Test buffer phase margin | at least 50 deg | 66.5 deg | ff_hot | 66.5 to 78.5 | 66.5 deg | ff_hot | met |
+| Hold amplifier loop through C_H, switch closed | at least 50 deg | 55.9 deg | ss_cold | 55.9 to 72.4 | 54.6 deg | ss_cold | met |
+| Hold amplifier loop through C_H, switch open | at least 50 deg | 78.0 deg | ss_cold | 78.0 to 101.0 | 78.9 deg | ss_cold | met |
+| Start-up after a 1 us ramp | at most 2 us | 0.08 us | ss_cold | 0 to 0.08 | 0.08 us | ss_cold | met |
+| Offset, sigma of 30 samples on the schematic | at most 4 mV | | | | 3.35 mV | tt | met |
+| Test pad against the core's held value | at most 2 mV | 0.90 mV | ss_hot | 0.14 to 0.90 | 0.93 mV | ss_hot | met |
+| Power, normal mode | at most 8 mW | 7.82 mW | tt only | | 7.82 mW | tt only | met |
+| Held-sample error, typical | at most 10 mV | 1.67 mV | tt | | 1.60 mV | tt | met |
+| Held-sample error | at most 10 mV | 2.81 mV | ss_hot | 1.40 to 2.81 | 2.80 mV | ss_hot | met |
+| Model SFDR against the transistors', tt | at most 3 dB | 0.73 dB | tt only | | not run | | met |
+| Sequencer bench failures, Icarus and Verilator | 0 | 0 and 0 | logic | | | | met |
+| Sequencer outputs unknown after reset | 0 | 0 | logic | | | | met |
+| Sequencer routed: violations, setup and hold slack (slow, fast, 5% derate) | 0, at least 0 ns | 0; 17.54 and 0.52 ns; 18.96 and 0.12 ns | sky130_fd_sc_hd | | | | met |
 
 The verdict of that run was SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for each drawn block, and every
-failed item stands in `signoff/pending`. The noise row is locked as out of reach after three attempts
-(`doc/noise.rst`), and it is printed as unmet. signoff reads the locked file's out_of_reach entries as names of
-record files and reports them missing, which the pending row records. Four of the five planted faults are caught,
-and the bias-mirror fault's second entry, aimed at the model, is a listed miss (below). The test-pad row now compares the
-pad 1 us after the sampling edge with the value that the next stage reads 24 ns after it, across held values of
--0.5, 0 and +0.5 V with the input at the far end of the range at the read. Before the hold shunt the same
-definition gave 6.15 mV at tt and 11.94 mV at ff_hot (`doc/failures.rst`). The offset row gives 3.35 mV with
-CI's seed and 3.67 mV with seed 2 (`signoff sim signoff/anitrak.toml offset_schematic --samples 30 --seed 2
---corner tt`, design-time run of the circuit of commit c0f4203), against an aim of 3.4 mV (pending row
-offset_margin). Against the circuit before the hold shunt, the noise estimate at ff_hot moved from 319 to 321.4 uV,
-with the extraction flattened at the same time, and the two causes were not separated.
+failed item stands in `signoff/pending`. The noise row is locked as out of reach after three recorded attempts
+(`doc/attempts/noise_1.rst` to `noise_3.rst`, analysis in `doc/noise.rst`), and signoff prints it as unmet and
+recorded as out of reach. Four of the five planted faults are caught, and the bias-mirror fault's second entry,
+aimed at the model, is a listed miss (below). The test-pad row compares the pad 1 us after the sampling edge with
+the value that the next stage reads 24 ns after it, across held values of -0.5, 0 and +0.5 V with the input at the
+far end of the range at the read. The offset row gives 3.35 mV with CI's seed and 3.67 mV with seed 2
+(`signoff sim signoff/anitrak.toml offset_schematic --samples 30 --seed 2 --corner tt`, design-time run of the
+circuit of commit c0f4203, whose devices and mismatch draws are those of 3a31b80), against an aim of 3.4 mV
+(pending row offset_margin). The settle bench also prints the peak of the slow undershoot that follows the ringing,
+20 to 30 ns after the track edge: it is 0.33 mV against the 0.51 mV band at ss_hot, so that corner's settling
+figure sits near a jump of several ns (review row 39 in `doc/design_review.rst`).
+
+The circuit of 3a31b80 differs from that of the earlier CI run (commit 6727501) only in trkb's wire estimate
+(35 fF against 20 fF). Every row's worst figure agrees with that run to the digits given here, except the
+9.84375 MHz stretch row (58.6 to 58.5 dBc), the typical held-sample error (1.62 to 1.67 mV) and the model row
+(1.71 to 0.73 dB), and the best corners of the two SFDR rows moved by up to 1.9 dB. The cause of the model row's
+move was not traced.
 
 ### First Nyquist zone
 
@@ -173,11 +181,12 @@ crossing, and each took the hold amplifier's loop through C_H at ss_cold to 30 t
 
 ### CI time
 
-The whole of `.ci/run` took 3163 s in the run above, on 8 cores that other work shared for part of it. That is over
-the 30 minutes that CI aims at, and the run was not repeated on an idle machine. The longest benches are the SFDR decks (5 corners and 10 mismatch samples), the
-test-mode bench (four long holds, 17.2 us a corner), the model bench at tt (seven block runs two at a time, then
-the model twice) and the planted faults, which rerun the settling row at every corner, the sequencer's bench, the
-power row and the model bench. The per-bench CPU time was not measured in this run.
+The whole of `.ci/run` took 3021 s in the run above (the whole circuit's rows 2427 s and its planted faults 483 s),
+on 8 cores of which the datasheet's runs held two. That is over the 30 minutes that CI aims at. The longest
+benches are the SFDR decks (5 corners and 10 mismatch samples), the test-mode bench (four long holds, 17.2 us a
+corner), the model bench at tt (about 8 minutes alone) and the planted faults, which rerun the settling row at
+every corner, the sequencer's bench, the power row and the model bench. The per-bench CPU time was not measured in
+this run.
 
 ## Set-up and use
 
