@@ -62,13 +62,14 @@ The corners of the rows below are tt (1.8 V, 27 C), ss with high resistors and c
 Every row of the specification, with its figure at the worst corner. "Extracted" means that the transconductor,
 switch, hold capacitors and resistor network are simulated from their drawn layout, extracted flat (capacitance
 only), and the rest as schematics with junction areas and estimated wire loads. Every row comes from the run of
-`.ci/run` on a clean clone of commit 6727501, whose circuit is the one delivered.
+`.ci/run` on a clean clone of commit 3a31b80, whose circuit is the one delivered. The README gives each row's
+range over the corners and its figure with every block on its schematic.
 
 | Row | Limit | Worst | At | From |
 |---|---|---|---|---|
 | SFDR, 4.84375 MHz, 1 Vpp, 128 held samples | at least 60 dBc | 65.9 dBc | ss_cold | extracted |
 | SFDR, 10 fixed-seed mismatch samples | at least 60 dBc | 68.7 dBc | tt | extracted |
-| SFDR, 9.84375 MHz (stretch, gates nothing) | at least 66 dBc | 58.6 dBc, **unmet** | ss_cold | extracted |
+| SFDR, 9.84375 MHz (stretch, gates nothing) | at least 66 dBc | 58.5 dBc, **unmet** | ss_cold | extracted |
 | Output noise estimate | at most 200 uV | 321.4 uV, **unmet** | ff_hot | extracted |
 | Settling of a 1 V step to 0.1% | at most 20 ns | 16.8 ns | ss_cold | extracted |
 | Track-loop phase margin | at least 50 deg | 51.3 deg | ff_hot | extracted |
@@ -82,40 +83,40 @@ only), and the rest as schematics with junction areas and estimated wire loads. 
 | Test pad against the core's held value, 1 us into a hold | at most 2 mV | 0.90 mV | ss_hot | extracted |
 | Power, normal mode | at most 8 mW | 7.82 mW | tt | extracted |
 | Held-sample error, 312.5 kHz tone | at most 10 mV | 2.81 mV | ss_hot | extracted |
-| Model SFDR against the transistors' | at most 3 dB | 1.71 dB | tt | model and extracted |
+| Model SFDR against the transistors' | at most 3 dB | 0.73 dB | tt | model and extracted |
 | Sequencer bench failures, Icarus and Verilator | 0 | 0 and 0 | | logic |
 | Sequencer outputs unknown after reset, Icarus | 0 | 0 | | logic |
 | Sequencer routed: violations; setup and hold slack, slow and fast corners, 5% derate | 0, at least 0 ns | 0; 17.54 and 0.52 ns; 18.96 and 0.12 ns | | OpenROAD |
 
 The noise estimate misses at every corner and is locked as out of reach at 8 mW after three recorded attempts
-(`doc/noise.rst`). The loop's noise bandwidth, about 400 MHz, is set by the hold amplifier's output impedance, and
+(`doc/attempts/noise_1.rst` to `noise_3.rst`, analysis in `doc/noise.rst`). The loop's noise bandwidth, about 400 MHz, is set by the hold amplifier's output impedance, and
 with a noiseless ideal hold amplifier the rest of the circuit would still give 213 uV at ff_hot. The 9.84375 MHz
 stretch row is printed and gates nothing.
 
 ## Track-and-hold parameters
 
-Unless a line says otherwise these come from the model bench at tt with the core extracted (design-time run of
-`signoff sim signoff/anitrak.toml model --corner tt` on commit 494e038), whose block runs are listed under
-"Model" below. "CI" names the run of the specification rows above, and "nyquist" the run of `make nyquist` on
-commit c0f4203.
+Unless a line says otherwise these come from the model bench at tt with the core extracted, in the CI run of
+commit 3a31b80, whose block runs are listed under "Model" below. "CI" names that run's other benches, and
+"nyquist" the run of `make nyquist` on commit c0f4203, whose circuit differs only in trkb's wire estimate (20 fF
+against 35 fF).
 
 | Parameter | Typical (tt) | Worst or range | Note |
 |---|---|---|---|
 | Acquisition time, 1 V step to 0.1% | 15.1 ns (CI) | 16.8 ns (ss_cold, CI) | the track phase is 25 ns |
 | Slew rate, differential output | 0.26 V/ns | | from the same step, lowered by the wrong-way kick at the track edge (about 0.21 V/ns read by hand) |
 | Track-loop time constant | 2.07 ns at zero, growing by 0.148 ns/V² with level | | lag of the output behind 10 mV/ns ramps at five levels |
-| Sampling instant in the model | 0.97 ns after the clock's falling edge at the pin | | the model samples its own lagging output then |
+| Sampling instant in the model | 0.96 ns after the clock's falling edge at the pin | | the model samples its own lagging output then |
 | Pedestal | under 0.1 uV at zero, -0.18% of the level | | read 1 ns before the next track edge |
 | DC gain, track | 0.9993 | | third-order term 4.6e-4 /V² |
 | Output movement over the 1 us test-mode hold, full scale | 0.28 mV (CI) | 0.82 mV (ss_cold, CI), 0.13 to 0.82 mV over the corners | the core output 1 us after the sampling edge less the value the next stage reads 24 ns after it, with held values of -0.5, 0 and +0.5 V and the input at the far end (`testmode` bench, droop_mv) |
-| Hold-mode feedthrough, full scale, 4.84375 MHz | -65.5 dB (nyquist) | -55.6 dB (ss_cold) | output fundamental over input fundamental in a long hold |
-| Hold-mode feedthrough, full scale, 9.84375 MHz | -65.2 dB (nyquist) | -55.1 dB (ss_cold) | as above |
+| Hold-mode feedthrough, full scale, 4.84375 MHz | -65.5 dB (nyquist) | -51.0 dB (fs, 1.7 V, -40 C, design-time run on commit cb368d9); -55.6 dB at ss_cold, the worst locked corner | output fundamental over input fundamental in a long hold |
+| Hold-mode feedthrough, full scale, 9.84375 MHz | -65.2 dB (nyquist) | -50.7 dB (fs, 1.7 V, -40 C, same run); -55.1 dB at ss_cold | as above |
 | Noise density at 10 MHz, track, differential | 14.1 nV/rtHz | | `.noise`, schematic, commit c0f4203 |
 | Output noise, estimate | 271.6 uV (CI) | 243.8 to 321.4 uV (CI) | track `.noise` to 1 GHz plus the hold capacitors' kT/C |
-| SFDR, 4.84375 MHz | 73.0 dBc (CI) | 65.9 dBc (ss_cold, CI) | third harmonic |
-| SFDR, 9.84375 MHz | 65.5 dBc (CI) | 58.6 dBc (ss_cold, CI) | third harmonic, stretch row unmet |
+| SFDR, 4.84375 MHz | 72.2 dBc (CI) | 65.9 dBc (ss_cold, CI) | third harmonic |
+| SFDR, 9.84375 MHz | 65.1 dBc (CI) | 58.5 dBc (ss_cold, CI) | third harmonic, stretch row unmet |
 | Power, normal mode, tone at 4.84375 MHz | 7.82 mW (CI) | | test buffers off |
-| Power, test mode | 10.87 mW | | design-time run of `benches/power.sp` with tst held high on commit 6282558, before the hold shunt, not run again |
+| Power, test mode | 10.90 mW (CI) | | the `power` bench's second run, tst high, both test buffers on |
 | Start-up after a 1 us supply ramp | | 0.08 us (ss_cold, CI) | held samples within 10 mV |
 
 ### Noise
@@ -224,19 +225,19 @@ from the step deck only, never from the compared tone.
 | loop time constant at zero (ns) | tau_ns | 2.07 |
 | its growth with level (ns/V²) | tau_per_v2 | 0.148 |
 | slew rate (V/ns) | slew_v_per_ns | 0.258 |
-| sampling instant after the clock edge (ns) | aperture_ns | 0.97 |
+| sampling instant after the clock edge (ns) | aperture_ns | 0.96 |
 | pedestal against level | pedestal_gain | -0.18% |
-| settling residue, linear and cubic | residue_gain, residue_per_v2 | 5.1e-5, -3.0e-5 /V² |
+| settling residue, linear and cubic | residue_gain, residue_per_v2 | 1.6e-5, 5.2e-5 /V² |
 | feedthrough, and of the input's slope (ns) | feedthrough, feedthrough_ns | -5.0e-4, -2.5e-3 |
 | noise per held sample (uV) | noise_v | 272 |
 | pad time constant (ns) | pad_tau_ns | 3.2 |
 
-The tt column is the model bench on commit 494e038. The slew rate is read from the settling step after the track
+The tt column is the model bench in the CI run of commit 3a31b80. The slew rate is read from the settling step after the track
 edge, where the wrong-way kick lowers it, and a hand reading of the same step puts the true rate near 0.21 V/ns.
 
 | Corner | Transistors' SFDR at 4.84375 MHz | Model's, noise off | Difference | Run |
 |---|---|---|---|---|
-| tt | 72.95 dBc | 71.24 dBc | 1.71 dB | model bench, commit 494e038 |
+| tt | 72.22 dBc | 71.49 dBc | 0.73 dB | model bench, CI of commit 3a31b80 |
 | ss_hot | 72.70 dBc | 76.67 dBc | 3.97 dB | model bench, commit d55f612 |
 | ff_hot | 69.35 dBc | 69.74 dBc | 0.40 dB | post-processing of the model bench's ff_hot waveforms by hand at commit 4a0c9ca, not a signoff run |
 
