@@ -12,7 +12,10 @@ it with its figure.
 the four drawn blocks extracted and the rest as schematics with junction areas and estimated wire loads, worst over
 the five corners unless a corner is named. "Design-time" is a run of ``signoff sim signoff/anitrak.toml BENCH
 --corner CORNER`` with the same views on the circuit of commit 48467ff, which equals that of 6727501. A run on any
-other circuit names its commit.
+other circuit names its commit. The delivered circuit (commit 3a31b80) differs from those only in trkb's wire
+estimate (35 fF against 20 fF). Its CI run, whose figures are now in the README, gives every worst figure quoted
+here from the CI of 6727501 to the same digits, except the 9.84375 MHz stretch row (58.5 against 58.6 dBc), the
+typical held-sample error (1.67 against 1.62 mV) and the model row (0.73 against 1.71 dB).
 
 .. list-table::
    :header-rows: 1

@@ -5,8 +5,9 @@ Each note gives what failed, why, and what was changed, and names the run behind
 commit and view. A bench run by hand is ``signoff sim signoff/anitrak.toml BENCH --corner CORNER``, with
 ``--schematic`` where the view is the schematic, and is called a design-time run. Many runs were made on a working
 copy that was never committed, and those are placed between the commits around them. Nothing was drawn before
-commit 1bf0fb7, so every figure before it is on the schematic. The circuits of commits 6727501 and 48467ff are the
-delivered one, and "CI of 6727501" is the run of ``.ci/run`` whose figures are in the README.
+commit 1bf0fb7, so every figure before it is on the schematic. The circuits of commits 6727501 and 48467ff differ
+from the delivered one (3a31b80) only in trkb's wire estimate (20 fF against 35 fF), and "CI of 6727501" is the
+earlier run of ``.ci/run``. The README's figures come from the CI run of 3a31b80.
 
 Error amplifier output common mode oscillated
 ---------------------------------------------
