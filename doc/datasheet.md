@@ -130,8 +130,7 @@ the schematic at tt, 176.5 uV of the 279.0 uV of track noise lies below 200 MHz 
 
 ![Track-mode noise density](plots/noise_density.png)
 
-The noise density and settling plots are of the circuit before the hold shunt (commit 7c667b4). The shunt and
-the tie are open in track, and `make records` was not run again on this circuit.
+The noise density and settling plots come from `make records` on commit 3a31b80 (tt, core extracted).
 
 ### Settling
 
@@ -243,8 +242,19 @@ edge, where the wrong-way kick lowers it, and a hand reading of the same step pu
 
 The row compares the model at tt, where it is met. At ss_hot the fitted growth of the lag with level comes out
 negative and the model's third harmonic is about 4 dB too low, which was not traced (open item `model_corners`
-in `signoff/pending`). The model's records across the first Nyquist zone (`make records`) were not run again on
-this circuit, and the SFDR plots of the earlier circuit were removed.
+in `signoff/pending`).
+
+Across the first Nyquist zone at tt the model with its noise off follows the transistors within 0.8 dB at the
+three other tones that were run on transistors (77.3 against 76.9 dBc at 2.34375 MHz, 68.4 against 68.4 dBc at
+7.34375 MHz and 65.9 against 65.1 dBc at 9.84375 MHz), and its long record of 4096 samples at 4.849 MHz gives
+71.8 dBc SFDR and an SNR of 62.3 dB with its noise on (`make records`, commit 3a31b80, model at tt, transistors
+with the core extracted).
+
+![SFDR across the first Nyquist zone](plots/sfdr_vs_frequency.png)
+
+![Transistors' spectrum at 4.84375 MHz](plots/spectrum_4m84.png)
+
+![Model's long spectrum](plots/long_spectrum.png)
 
 ## Layout
 
@@ -262,8 +272,8 @@ The transconductor, switch, hold capacitors and resistor network are drawn (one 
 
 `make records` runs `model/records.py`: the model bench at tt, the `sfdr` deck at three more frequencies
 (`signoff sim ... sfdr --at fin=...`), the model at 16 tones and on a long record, and it writes the SFDR plots,
-`settling.png` and `noise_density.png` into `doc/plots`. It was last run on commit 7c667b4, and its SFDR plots of
-that circuit were removed once the hold shunt changed the figures. The routed sequencer picture is the flow's own
+`settling.png` and `noise_density.png` into `doc/plots`. It was last run on commit 3a31b80 (17 minutes on 8
+cores shared with other work). The routed sequencer picture is the flow's own
 final image, reduced with
 `convert final_routing.webp.png -resize 640x -strip -colors 64 PNG8:flow/anitrak_seq_routed.png`, and the layout
 pictures come from `make layout-png`.
