@@ -244,7 +244,7 @@ The row compares the model at tt, where it is met. At ss_hot the fitted growth o
 negative and the model's third harmonic is about 4 dB too low, which was not traced (open item `model_corners`
 in `signoff/pending`).
 
-Across the first Nyquist zone at tt the model with its noise off follows the transistors within 0.8 dB at the
+Across the first Nyquist zone at tt the model with its noise off follows the transistors within 0.9 dB at the
 three other tones that were run on transistors (77.3 against 76.9 dBc at 2.34375 MHz, 68.4 against 68.4 dBc at
 7.34375 MHz and 65.9 against 65.1 dBc at 9.84375 MHz), and its long record of 4096 samples at 4.849 MHz gives
 71.8 dBc SFDR and an SNR of 62.3 dB with its noise on (`make records`, commit 3a31b80, model at tt, transistors
