@@ -27,7 +27,24 @@ def figures(log):
                 values[name.strip()] = float(value)
             except ValueError:
                 sys.exit(f"{log}: cannot read '{line}'")
+            if not np.isfinite(values[name.strip()]):
+                sys.exit(f"{log}: '{line}' is not a number")
     return values
+
+
+def summary(values):
+    """(median, worst) of rejection figures in dB, where the least negative is the worst."""
+    values = list(values)
+    if not values:
+        sys.exit("no figures to summarise")
+    return statistics.median(values), max(values)
+
+
+def least_bandwidth(edges):
+    """The corner of the least bandwidth, from {corner: MHz}."""
+    if not edges:
+        sys.exit("no bandwidth to compare")
+    return min(edges, key=edges.get)
 
 
 def response(folder, corner):
@@ -38,17 +55,21 @@ def response(folder, corner):
 
 
 def rejection(folder, bench, name):
-    """Per tone: the nominal figure at tt and the sorted figures of the mismatch samples."""
+    """Per tone and for the worse tone: the nominal figure at tt and the sorted figures of the samples."""
     runs = sorted(path.parent for path in (folder / "spec" / bench).glob("*/post.log"))
     nominal = [run for run in runs if run.name == "tt"]
     samples = [run for run in runs if "sample" in run.name]
     if len(nominal) != 1 or not samples:
         sys.exit(f"{bench}: {len(nominal)} nominal runs at tt and {len(samples)} samples in {folder}")
-    tones = [key for key in figures(nominal[0] / "post.log") if key != f"{name}_db"]
     table = {}
-    for tone in tones:
-        values = sorted(figures(run / "post.log")[tone] for run in samples)
-        table[tone] = (figures(nominal[0] / "post.log")[tone], values)
+    for tone, figure in figures(nominal[0] / "post.log").items():
+        values = []
+        for run in samples:
+            printed = figures(run / "post.log")
+            if tone not in printed:
+                sys.exit(f"{run / 'post.log'} has no {tone}")
+            values.append(printed[tone])
+        table[tone] = (figure, sorted(values))
     return table
 
 
@@ -73,7 +94,7 @@ def main():
     # frequency response at tt and at the corner of least bandwidth
     edges = {corner: figures(folder / "spec" / "ds_bandwidth" / corner / "post.log")["bandwidth_mhz"]
              for corner in CORNERS}
-    worst = min(edges, key=edges.get)
+    worst = least_bandwidth(edges)
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
     for corner in dict.fromkeys(("tt", worst)):
         frequency, transfer = response(folder, corner)
@@ -97,18 +118,22 @@ def main():
     labels = []
     for bench, name in (("ds_psrr", "psrr"), ("ds_cmrr", "cmrr")):
         for tone, (nominal, values) in rejection(folder, bench, name).items():
+            median, worst_value = summary(values)
+            print(f"{tone}: nominal {nominal:.1f} dB, median {median:.1f} dB, "
+                  f"worst {worst_value:.1f} dB of {len(values)} samples")
+            if tone == f"{name}_db":
+                continue
             position = len(labels)
-            axis.plot(np.full(len(values), position), values, "o", color="C0", alpha=0.6)
-            axis.plot(position, nominal, "x", color="C3", markersize=9)
+            axis.plot(np.full(len(values), position), values, "o", color="C0", alpha=0.6,
+                      label="mismatch samples" if position == 0 else None)
+            axis.plot(position, nominal, "x", color="C3", markersize=9, label="nominal" if position == 0 else None)
             labels.append(tone_label(tone))
-            print(f"{tone}: nominal {nominal:.1f} dB, median {statistics.median(values):.1f} dB, "
-                  f"worst {max(values):.1f} dB of {len(values)} samples")
     axis.set_xticks(range(len(labels)), labels)
     axis.set_xlim(-0.5, len(labels) - 0.5)
-    axis.set_ylabel("held-output ripple over disturbance (dB)")
+    axis.set_ylabel("output over disturbance (dB)")
     axis.grid(True, axis="y", alpha=0.3)
-    axis.set_title("Rejection into the held output, tt, mismatch samples (o) and nominal (x), core extracted",
-                   fontsize=9)
+    axis.legend(fontsize=8)
+    axis.set_title("Rejection into the held output, tt, core extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(plots / "rejection.png", dpi=90)
 
