@@ -166,6 +166,193 @@ Hold-mode feedthrough of a full-scale tone, the output's tone over the input's i
 The aim was -70 dB. The shunt's resistance sets what is left, and at the slow corners the body effect leaves its
 lvt devices about 0.1 V of gate drive at S's 0.88 V (108 ohm at ss_cold).
 
+## Datasheet figures
+
+These are the figures that the designer of the next stage needs beyond the specification rows. They come from
+`make datasheet` (`corners/anitrak_datasheet.toml`) on commit 11ea43d, with the core drawn and extracted as in
+the rows above. The short benches ran at all five locked corners, and the worst corner is the one with the least
+favourable figure. The rejection benches and the common-mode sweep are long, so they ran at tt only. The
+specification sets no limit on these figures, so every row of that configuration is a stretch row that is
+printed and gates nothing, with one exception: SFDR must stay at or above the specification's 60 dBc over the
+input common-mode range that we state, and a row of the project's own checks the two ends of that range.
+
+| Figure | tt | Worst | Where | Over the corners | Aim of the stretch row |
+|---|---|---|---|---|---|
+| Track-mode small-signal bandwidth, output over input at the pins | 235 MHz | 162 MHz | ss_hot | 162 to 322 MHz | at least 55 MHz, met |
+| Peaking of that response | 0.01 dB | 1.70 dB | ff_hot | 0 to 1.70 dB | |
+| Delay of the track output behind the input, 1 MHz | 2.09 ns | 2.83 ns | ss_hot | 1.57 to 2.83 ns | |
+| Full-power bandwidth, 1 Vpp differential | 110.8 MHz | 86.6 MHz | ss_hot | 86.6 to 133.6 MHz | at least 10 MHz, met |
+| THD, 4.84375 MHz, 1 Vpp | -72.9 dBc | -65.5 dBc | ss_cold | -72.9 to -65.5 dBc | at most -60 dBc, met |
+| SNR estimate, same tone | 62.3 dB | 60.7 dB | ff_hot | 60.7 to 63.1 dB | at least 64.9 dB, **unmet** at every corner |
+| SINAD estimate, same tone | 61.9 dB | 60.1 dB | ff_hot | 60.1 to 62.6 dB | at least 58.7 dB, met |
+| PSRR, 10 mV on vdd, worse of 100 kHz and 9.9 MHz, 10 mismatch samples | median -61.8 dB, nominal -77.9 dB | -57.3 dB | tt, sample 7 | -72.2 to -57.3 dB | at most -60 dB, **unmet** by 3 samples |
+| CMRR, 10 mV common mode, worse of 100 kHz and 9.9 MHz, 10 mismatch samples | median -48.1 dB, nominal -81.1 dB | -39.8 dB | tt, sample 7 | -66.6 to -39.8 dB | at most -60 dB, **unmet** by 9 samples |
+| Input common-mode range with SFDR of at least 60 dBc | 0.4 to 1.55 V | | tt only | | 60 dBc at both ends, a row of the project's own, met (63.4 and 76.5 dBc) |
+| Power, normal mode, tone at 4.84375 MHz | 7.82 mW | 9.68 mW | ff_hot | 6.42 to 9.68 mW | at most 8 mW, **unmet** at ff_cold and ff_hot |
+| Power, test mode (tst high, freeze low) | 10.90 mW | 13.20 mW | ff_hot | 9.09 to 13.20 mW | at most 8 mW, **unmet** at every corner |
+
+The aims come from the specification where they can. A first-order loop that settles a 1 V step to 0.1% in 20 ns
+needs 55 MHz, a full-scale tone anywhere in the first Nyquist zone must keep its level, the THD aim takes the
+SFDR row's 60 dBc for all harmonics together, and 64.9 dB is the SNR that the noise row's 200 uV leaves a
+full-scale tone. SINAD's 58.7 dB is what those two give together, rounded down. The rejection aims of -60 dB are
+our own, and they keep a 10 mV disturbance under 10 uV at the output, well under the noise. The power rows
+compare every corner and test mode with the normal-mode limit, which the specification sets at tt only.
+
+### Track-mode response
+
+`ds_bandwidth` holds clk at vdd through its 50 Ω, so the switch stays closed, and drives the inputs
+differentially through the fixture's 50 Ω with the 1 pF loads on the outputs. The bandwidth is the half-power
+point (-3.01 dB) of v(outp,outn) over v(inp,inn), read against its value at 100 kHz and interpolated on a log
+frequency axis. Measured from the source voltage instead, the gain is -0.94 dB at tt (50 Ω against the 440 Ω
+input) and the bandwidth 245 MHz.
+
+The loop shows up mostly as delay. The magnitude stays within 0.04 dB of its low-frequency value up to 63 MHz at
+tt, while the phase falls like a delay of 2.09 ns, which is the loop's time constant (the model fits 2.07 ns).
+So the held value is that of the input about 2 ns before the sampling edge. ff_hot has 1.7 dB of peaking at 119
+MHz, and it is also the corner where the track loop's phase margin is least (51.3 deg in the specification
+rows).
+
+![Track-mode response](plots/track_response.png)
+
+### Full-power bandwidth
+
+`ds_fpbw` also holds the clock in track and drives the `tone.inc` source, whose amplitude gives 1 Vpp
+differential at the pins at low frequency, at 2, 20, 40, 60, 80, 100, 120, 150 and 200 MHz. Each tone starts
+from the operating point and runs for 100 ns and then two periods, and the output amplitude is read over the two
+periods on a uniform grid, so that the record is coherent. The full-power bandwidth is the input frequency at
+which the output amplitude falls to half power (3 dB) below its value at 2 MHz, interpolated on a log frequency
+axis, with the source amplitude held fixed. Slewing sets it: at tt the output still has 0.477 V of its 0.5 V at
+80 MHz and 0.389 V at 100 MHz. It describes the track loop's large-signal speed and is not a sampled figure,
+because a tone above fs/2 aliases in a held record.
+
+### THD, SNR and SINAD estimates
+
+`ds_dynamic` runs the `sfdr` deck and the `noise` deck unchanged, one after the other, at the same corner, and
+`python3 -m anitrak_measure dynamic` reads both. THD comes from the same 128 held values of the 1 Vpp, 4.84375
+MHz tone that the SFDR row reads (31 periods, the output read 1 ns before each track edge, the first four
+samples skipped). Harmonics 2 to 9 are read at their bins folded into the first Nyquist zone, which for 31
+periods in 128 samples are bins 62, 35, 4, 27, 58, 39, 8 and 23, and their powers are summed. The third harmonic
+is nearly all of it (-72.95 dBc at tt, the SFDR row's figure), and the next largest, the fifth, is at -96.7 dBc.
+
+The transistors are silent in a transient, so SNR and SINAD are estimates. SNR is the held tone's power over the
+square of the noise estimate of the noise row (track `.noise` to 1 GHz plus the hold capacitors' kT/C, 271.6 uV
+at tt), all of which lands in the first Nyquist zone because every held sample carries it. SINAD adds the
+harmonics' power to the noise. The SNR estimate misses its aim at every corner, as the noise row does.
+
+| Corner | Tone (V) | THD (dBc) | Noise estimate (uV) | SNR estimate (dB) | SINAD estimate (dB) |
+|---|---|---|---|---|---|
+| tt | 0.4988 | -72.93 | 271.6 | 62.27 | 61.91 |
+| ss_hot | 0.5057 | -72.66 | 300.8 | 61.50 | 61.18 |
+| ss_cold | 0.5039 | -65.48 | 250.1 | 63.08 | 61.10 |
+| ff_cold | 0.4895 | -72.80 | 243.8 | 63.04 | 62.61 |
+| ff_hot | 0.4926 | -69.27 | 321.4 | 60.70 | 60.14 |
+
+### Supply and common-mode rejection
+
+`ds_psrr` puts two 10 mV tones (amplitude) in series with the fixture's supply source, so the ripple reaches the
+IP's vdd pin while the clock, bias and reference sources stay clean. A record of 200 held samples at 20 MS/s
+holds exactly one period of 100 kHz and 99 periods of 9.9 MHz. We do not use 10 MHz, which is fs/2, where every
+held sample sees the same phase of the ripple and the record cannot tell its amplitude from its phase. Both
+tones run together, and each figure is the held output's tone over the supply's tone at the same read instants,
+20 log10 of the ratio, so a more negative figure is better. `ds_cmrr` does the same with one source that puts
+0.9 V and the two 10 mV tones on both inputs, each through the fixture's 50 Ω.
+
+Without mismatch the circuit is nearly balanced. The nominal run at tt gives -102 dB of PSRR at 100 kHz, within
+about 12 dB of the record's numerical floor (about 20 nV in the bins next to it), and -77.9 dB at 9.9 MHz, which
+the extracted layout's own asymmetry leaves. So the figure that matters is that of the 10 fixed-seed mismatch
+samples at tt.
+
+| Figure | Nominal, tt | Median of 10 samples | Worst of 10 samples |
+|---|---|---|---|
+| PSRR, 100 kHz | -102.0 dB | -66.3 dB | -57.3 dB |
+| PSRR, 9.9 MHz | -77.9 dB | -64.9 dB | -58.5 dB |
+| CMRR, 100 kHz | -121.1 dB | -51.0 dB | -39.9 dB |
+| CMRR, 9.9 MHz | -81.1 dB | -48.1 dB | -39.8 dB |
+
+Three of the ten samples miss the PSRR aim of -60 dB and nine miss the CMRR aim, so both stretch rows are unmet.
+At 100 kHz the output of the poorer samples is in phase or in antiphase with the ripple, so it is their offset
+that moves with the supply (1.4 mV per volt in sample 7, the worst). The common-mode figures are as poor as a 1%
+difference between R_in+ and R_in- would make them, because such a difference turns the common-mode current into
+a differential one, but the split between devices was not run. A next stage that needs better than about -40 dB
+should keep the input common mode quiet at the source.
+
+![Supply and common-mode rejection](plots/rejection.png)
+
+### Input common-mode range
+
+`ds_cm_sfdr` is the `sfdr` deck with the common mode of both input sources set by the parameter incm, while vcm
+stays at 0.9 V. The input resistors then carry a DC current of (incm - 0.9 V)/440 Ω a side, which the summing
+node's common-mode loop takes up. SFDR of the 1 Vpp tone at 4.84375 MHz at tt:
+
+| incm (V) | 0.30 | 0.35 | 0.375 | 0.40 | 0.50 | 0.60 | 0.65 | 0.70 | 0.75 | 0.80 | 0.85 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| SFDR (dBc) | **33.1** | **43.9** | 68.9 | 63.4 | 69.7 | 66.9 | 66.5 | 66.5 | 67.1 | 68.1 | 70.0 |
+
+| incm (V) | 0.90 | 0.95 | 1.00 | 1.05 | 1.10 | 1.15 | 1.20 | 1.30 | 1.40 | 1.50 | 1.55 | 1.60 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| SFDR (dBc) | 73.0 | 77.9 | 85.8 | 81.5 | 75.6 | 72.3 | 70.4 | 69.9 | 71.4 | 75.0 | 76.5 | 78.3 |
+
+The points at 0.35 and 0.375 V and the odd multiples of 50 mV from 0.65 to 1.15 V are design-time runs of
+`signoff sim corners/anitrak_datasheet.toml ds_cm_sfdr --corner tt --at incm=...` with the deck and circuit of
+commit 11ea43d, and the rest come from `make datasheet`, which repeated the design-time figures at 0.6, 0.7 and
+every other point that both ran.
+
+SFDR peaks at 85.8 dBc at 1.0 V and stays above 69 dBc from there up to 1.6 V. Below 0.9 V it falls to about
+66.5 dBc near 0.7 V, is uneven close to the lower edge (63.4 dBc at 0.4 V against 68.9 dBc at 0.375 V), and
+collapses between 0.375 and 0.35 V, for a reason that was not traced. We state the range as 0.4 to 1.55 V at tt.
+The upper end is where the pins' peaks reach the 1.8 V supply, not an SFDR limit, and common modes above 1.6 V
+were not run. The range row (`cm_sfdr_range`) holds 60 dBc at both ends. The range was not run at the other
+corners. On a 1.7 V supply the pins' peaks alone would bring its upper end down to 1.45 V.
+
+### Power
+
+The `power` bench now runs twice: first in normal mode as before, which gives `power_mw` and the locked power
+row (7.8187 mW at tt before and after the change), then with tst held high through its 50 Ω, so the test mux and
+both test buffers are on and drive the 15 pF pads, while freeze stays low. Both runs carry the same full-scale
+tone at 4.84375 MHz and average the supply current from 0.25 to 1.05 us.
+
+| Corner | Normal mode (mW) | Test mode (mW) |
+|---|---|---|
+| tt | 7.82 | 10.90 |
+| ss_hot | 6.97 | 10.06 |
+| ss_cold | 6.42 | 9.09 |
+| ff_cold | 8.68 | 11.80 |
+| ff_hot | 9.68 | 13.20 |
+
+### Runs and CPU time
+
+Every figure above comes from one run of `make datasheet` on commit 11ea43d (core extracted, the bias, hold
+amplifier, clock generator, test mux and test buffers as schematics), except the common-mode points named above.
+signoff's own table calls these figures "on the schematic", because five blocks stay schematics. The verdict was
+SIGNOFF PASS: the range row was met, and the stretch rows printed their misses (SNR estimate at every corner,
+PSRR and CMRR of the mismatch samples, power at ff_cold and ff_hot and in test mode, and the common-mode sweep
+at 0.3 V). The run took 15,102 s of CPU (user and system, 4.2 CPU hours) and 2 h 7 min on two cores of a machine
+that other work shared. `make datasheet` then runs `doc/plots/datasheet_plots.py` on the run folder, which
+writes the two plots above and prints the nominal, median and worst figure of the rejection samples.
+
+The CPU time of one run of each bench comes from `signoff sim corners/anitrak_datasheet.toml BENCH -j 1 --corner
+tt` at design time, user and system time of the whole command, which includes signoff's own preparation. It
+tells what a rerun on a changed circuit costs:
+
+| Bench | One run at tt | Runs in `make datasheet` |
+|---|---|---|
+| ds_bandwidth | 13.5 s | 5 corners |
+| ds_fpbw (nine tones) | 92 s | 5 corners |
+| ds_dynamic (sfdr deck, then noise deck) | 302 s | 5 corners |
+| ds_psrr | 358 s | tt, and 10 samples at tt |
+| ds_cmrr | 386 s | tt, and 10 samples at tt |
+| ds_cm_sfdr | 277 to 320 s a point | 15 points at tt |
+| power (normal and test mode) | 97 s | 5 corners |
+
+The test-mode run more than doubles the power bench, from 42.5 to 92.0 s of ngspice CPU at tt (the deck that
+signoff wrote, run alone with and without the second run), and that bench is part of CI.
+
+`make sfdr-mismatch` (`corners/anitrak_sfdr_mismatch.toml`) runs the sfdr deck with 10 fixed-seed mismatch
+samples at ff_hot and ss_hot, with a row of the project's own of at least 60 dBc for every sample. It is for the
+margin work and was not run in full (20 runs, about 90 CPU minutes). `signoff sim` refuses a single sample, so
+two samples at ff_hot were run to show that it works (`signoff sim corners/anitrak_sfdr_mismatch.toml sfdr
+--corner ff_hot --samples 2`, same circuit): 66.0 and 69.5 dBc, 531 s of CPU.
+
 ## Test mode
 
 While tst is high the sequencer runs frames of 85 clock periods: 64 samples are taken as usual and freeze is then
