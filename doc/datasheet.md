@@ -176,6 +176,12 @@ specification sets no limit on these figures, so every row of that configuration
 printed and gates nothing, with one exception: SFDR must stay at or above the specification's 60 dBc over the
 input common-mode range that we state, and a row of the project's own checks the two ends of that range.
 
+Commit 11ea43d has the circuit of 48467ff, in which trkb's wire estimate is 20 fF against the delivered 35 fF. On
+the delivered circuit (design-time run of `signoff sim corners/anitrak_datasheet.toml ds_dynamic ds_bandwidth
+--corner tt` on commit 3a31b80) the bandwidth is again 235 MHz, the SNR estimate again 62.3 dB, THD is -71.8 dBc
+against -72.9 dBc (the third harmonic at -72.2 dBc, as in the CI run's SFDR row, and the second and fourth at -88.1
+and -86.7 dBc) and the SINAD estimate 61.8 dB. The other corners and benches were not run again on it.
+
 | Figure | tt | Worst | Where | Over the corners | Aim of the stretch row |
 |---|---|---|---|---|---|
 | Track-mode small-signal bandwidth, output over input at the pins | 235 MHz | 162 MHz | ss_hot | 162 to 322 MHz | at least 55 MHz, met |
