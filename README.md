@@ -86,6 +86,14 @@ circuit of commit c0f4203, whose devices and mismatch draws are those of 3a31b80
 20 to 30 ns after the track edge: it is 0.33 mV against the 0.51 mV band at ss_hot, so that corner's settling
 figure sits near a jump of several ns (review row 39 in `doc/design_review.rst`).
 
+`doc/datasheet.md` adds what the next stage needs beyond the rows, from `make datasheet` (core extracted, tt and
+the worst locked corner): a track-mode bandwidth of 235 MHz at tt and 162 MHz at ss_hot, a full-power bandwidth of
+110.8 and 86.6 MHz, THD of -72.9 dBc at tt and -65.5 dBc at ss_cold, SNR and SINAD estimates of 62.3 and 61.9 dB at
+tt, supply and common-mode rejection with ten mismatch samples (worst -57.3 and -39.8 dB, both short of the -60 dB
+aims, in `signoff/pending`), an input common-mode range of 0.4 to 1.55 V for 60 dBc, and 10.90 mW in test mode.
+Those runs are of the circuit of 48467ff; at tt the delivered circuit gives the same bandwidth and SNR estimate and
+THD of -71.8 dBc.
+
 The circuit of 3a31b80 differs from that of the earlier CI run (commit 6727501) only in trkb's wire estimate
 (35 fF against 20 fF). Every row's worst figure agrees with that run to the digits given here, except the
 9.84375 MHz stretch row (58.6 to 58.5 dBc), the typical held-sample error (1.62 to 1.67 mV) and the model row
