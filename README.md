@@ -45,7 +45,10 @@ two of them busy with the datasheet's runs, 3021 s), in which the four drawn blo
 junction areas and estimated wire loads. The offset row and the second track-loop row run every block on its
 schematic, as their definitions ask. The schematic column is the same benches with every block on its schematic
 (design-time run of `signoff sim signoff/anitrak.toml sfdr sfdr_high noise settle loop local cmfb buffer testmode
-power function startup --schematic` on commit 7bff86a, whose circuit equals that of 3a31b80). Worst is over the
+power function startup --schematic` on commit 7bff86a, whose circuit equals that of 3a31b80). The commits after
+3a31b80 change only documents, plots, the plot titles of `model/records.py`, and the datasheet's plot script with
+its tests, which pass (`python3 -m pytest -q tests`, 156 tests, on a clean clone with an empty HOME); CI was not
+run whole on them. Worst is over the
 five corners (tt 1.8 V 27 C, ss 1.7 V 125 C and -40 C, ff 1.9 V -40 C and 125 C) unless a row says otherwise.
 
 | Row | Limit | Extracted, worst | Where | Range | Schematic, worst | Where | Status |
