@@ -278,8 +278,8 @@ rows 39 to 42.
    * - 39
      - The tie's 4 ns gain at ss_hot is mostly the slow undershoot after the ringing dropping just inside the 0.5 mV band, not faster settling. The undershoot peaks at -0.37 mV with the tie (16.41 ns) and -0.59 mV without it (20.54 ns), core extracted, so 0.13 mV more of it, from a redraw or from mismatch, would move the settling figure by 2.5 to 4 ns. At ss transistors with low passives the tie does not help (20.23 against 20.11 ns).
      - medium
-     - The ``settle`` bench now prints the tail's peak error from 16 to 30 ns after the track edge (tail_peak_mv) beside the band (band_mv), so each run shows how near the figure is to a jump. Where the undershoot comes from was not traced.
-     - ``settle`` at every corner in CI: tail_peak_mv and band_mv.
+     - The ``settle`` bench now prints the tail's peak error from 20 to 30 ns after the track edge, from the row's limit on (tail_peak_mv) beside the band (band_mv), so each run shows how near the figure is to a jump. Where the undershoot comes from was not traced.
+     - ``settle`` at every corner in CI: tail_peak_mv and band_mv, -0.33 mV against a 0.51 mV band at ss_hot (CI of commit 3a31b80).
    * - 40
      - The plan's range for y's common mode (0.46 to 0.6 V) came from the folded-cascode A. With the delivered diode and cross-coupled loads y sits a pfet's Vsg below vdd, from 0.49 V (sf, -40 C) to 1.07 V (fs, 1.9 V, 125 C), so the tie has the least drive at the hot corners: 87 ohm at sf -40 C, 175 ohm at tt, 433 ohm at ss_hot and 802 to 899 ohm at fs 125 C. A's differential gain in hold is 0.25 to 1.63 against 13 to 21.5 in track, so G_mff rests at about a tenth of full steer at ss_hot and does not clip.
      - low

@@ -435,9 +435,11 @@ At ss transistors with low passives, 1.7 V and 125 C the track loop had 45.2 deg
 while the local loop and the hold amplifier run on fixed currents and are slowest there. Three attempts are
 recorded in ``doc/attempts/crossed_margin_1.rst`` to ``crossed_margin_3.rst``: a lead resistor in series with
 C_H, the lead on part of C_H with longer nulling resistors in the hold amplifier, and more output-stage current.
-Each met the crossing, and each took the hold amplifier's loop through C_H at ss_cold to 30 to 44 deg or the power
-row to 8.25 mW (design-time runs on a scratch copy of commit 48467ff). None was kept, and the crossing stays in
-``signoff/pending``.
+The first raised the track loop at the crossing to 57.5 to 63.8 deg but took the hold amplifier's loop there to 33
+to 40 deg. The second, and the third with the lead resistor, met both loops at the crossing but took the hold
+amplifier's loop at ss_cold to 30 to 44 deg, and the third alone left the track loop at 46.8 to 48.6 deg and took
+the power row to 8.25 to 8.72 mW. Where settling was run at the crossing, it took 16.7 to 17.3 ns (design-time runs
+on a scratch copy of commit 48467ff). None was kept, and the crossing stays in ``signoff/pending``.
 
 The loop bench's hold run fell onto a rail at fs -40 C
 ------------------------------------------------------

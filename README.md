@@ -186,9 +186,11 @@ their process. Slow transistors with fast passives at 1.7 V and 125 C miss the t
 loop's and the settling row, because the track loop's crossing follows the passives (94 MHz there) while the local
 loop and the hold amplifier run on fixed currents and are slowest there. Three attempts are recorded in
 `doc/attempts/crossed_margin_1.rst` to `crossed_margin_3.rst`: a lead resistor in series with C_H, the lead on
-part of C_H with longer nulling resistors, and more current in the hold amplifier's output stage. Each met the
-crossing, and each took the hold amplifier's loop through C_H at ss_cold to 30 to 44 deg or the power row to
-8.25 mW, so none was kept. The misses stand in `signoff/pending` with the noise row.
+part of C_H with longer nulling resistors, and more current in the hold amplifier's output stage. The first raised
+the track loop at the crossing to 57.5 to 63.8 deg but took the hold amplifier's loop there to 33 to 40 deg. The
+second, and the third with the lead resistor, met both loops at the crossing but took the hold amplifier's loop at
+ss_cold to 30 to 44 deg, and the third alone left the track loop at 46.8 to 48.6 deg and the power row at 8.25 to
+8.72 mW, so none was kept. The misses stand in `signoff/pending` with the noise row.
 
 ### CI time
 
