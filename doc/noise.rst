@@ -232,7 +232,7 @@ hold amplifier's own loop at a crossed corner. Two later fixes for other rows mo
 cascode bias that restores N at every corner (``doc/failures.rst``), which widens the loop, and the regular-vt
 error amplifier pair that brings the offset under its row, whose lower gm adds noise at S. With the core drawn and
 extracted, commit 8322f4a gives 268.8 uV at tt (14.1 nV/rtHz at 10 MHz, 181 uV up to 200 MHz) and 318.7 uV at
-ff_hot (design-time runs of the ``noise`` bench), and the CI of commit 6727501 gives 271.6 uV at tt and 321.4 uV at
+ff_hot (design-time runs of the ``noise`` bench), and the CI runs of commits 6727501 and 3a31b80 (the delivered circuit) both give 271.6 uV at tt and 321.4 uV at
 ff_hot.
 
 The CI run prints ``noise.track_200m_uv`` (the track noise up to 200 MHz) and ``noise.density_10m_nv`` beside

@@ -2,7 +2,7 @@ Power budget
 ============
 
 The power row allows 8 mW at tt in normal mode with the test buffers off. The delivered circuit takes 7.82 mW (CI
-of commit 6727501, core extracted), so 0.18 mW (0.10 mA at 1.8 V) is left, and every change that adds current has
+of commit 3a31b80, core extracted, 7.8196 mW), so 0.18 mW (0.10 mA at 1.8 V) is left, and every change that adds current has
 to be weighed against it.
 
 The split
@@ -17,7 +17,8 @@ Its two rows (``corners/anitrak_power_split.toml``) hold the total to 8 mW and t
 20 uA of ibias comes from the bench's own source and is not counted, as in the power row.
 
 The figures below are from ``make power-split`` on commit f6d7a57, whose circuit is that of 48467ff, with the
-transconductor, switch, hold capacitors and resistor network extracted. The total, 7.8187 mW, is exactly the
+transconductor, switch, hold capacitors and resistor network extracted. That circuit differs from the delivered
+one only in trkb's wire estimate (20 against 35 fF), and the split was not run again on the delivered one. The total, 7.8187 mW, is exactly the
 figure of ``signoff sim signoff/anitrak.toml power --corner tt`` on the same circuit.
 
 .. list-table::
