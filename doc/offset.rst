@@ -10,7 +10,8 @@ mismatch (440 ohm and 2.42 mS a device at tt), so the two pairs count about equa
 pair or loads moves S itself, and S reaches the output with the noise gain of the resistor network, which
 is 2.
 
-The offset row asks for a sigma of at most 4 mV over 30 fixed-seed mismatch samples on the schematic at tt.
+The offset row asks for a sigma of at most 4 mV over 30 fixed-seed mismatch samples on the schematic, and
+like every row of the specification it holds at every corner.
 The samples come from the kit's own mismatch model, which draws one threshold shift per MOS instance and one
 resistance shift per poly bar and per bar head, in netlist order. A device added anywhere in the netlist
 therefore redraws every device after it. We aim at 3.4 mV with the CI seed and with ``--seed 2``, so that

@@ -66,7 +66,7 @@ five corners (tt 1.8 V 27 C, ss 1.7 V 125 C and -40 C, ff 1.9 V -40 C and 125 C)
 | Hold amplifier loop through C_H, switch closed | at least 50 deg | 55.9 deg | ss_cold | 55.9 to 72.4 | 54.6 deg | ss_cold | met |
 | Hold amplifier loop through C_H, switch open | at least 50 deg | 78.0 deg | ss_cold | 78.0 to 101.0 | 78.9 deg | ss_cold | met |
 | Start-up after a 1 us ramp | at most 2 us | 0.08 us | ss_cold | 0 to 0.08 | 0.08 us | ss_cold | met |
-| Offset, sigma of 30 samples on the schematic | at most 4 mV | | | | 3.35 mV | tt | met |
+| Offset, sigma of 30 samples on the schematic | at most 4 mV | | | | fails | ss_cold | fails at ss_cold, where a larger fixed-seed draw gives a sigma over 4 mV; 3.35 mV at tt, the only corner run |
 | Test pad against the core's held value | at most 2 mV | 0.90 mV | ss_hot | 0.14 to 0.90 | 0.93 mV | ss_hot | met |
 | Power, normal mode | at most 8 mW | 7.82 mW | tt only | | 7.82 mW | tt only | met |
 | Held-sample error, typical | at most 10 mV | 1.67 mV | tt | | 1.60 mV | tt | met |
@@ -170,7 +170,7 @@ outside CI (`corners/anitrak_crossed.toml`, commit f3ff37d, 10.5 minutes on 8 co
 limits are the specification's. At fs, 1.7 V, -40 C the loop bench's hold run fell onto a rail through a transient
 operating point in that run; its figure is from the mended bench (design-time run on commit cb368d9).
 
-| Row | ff 1.7 V 125 C | ss 1.9 V -40 C | sf -40 C | sf 125 C | fs -40 C | fs 125 C | ss, passives low | ff, passives high |
+| Row | ff 1.7 V 125 C, typical passives | ss 1.9 V -40 C | sf -40 C | sf 125 C | fs -40 C | fs 125 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|---|---|---|---|
 | settling (ns) | 17.9 | 12.8 | 13.7 | 16.8 | 14.9 | 18.1 | **20.25** | 15.2 |
 | track loop and hold amplifier (deg) | 56.9 | 57.0 | 50.3 | 57.2 | 62.0 | 54.3 | **45.2** | 59.9 |
@@ -184,7 +184,9 @@ operating point in that run; its figure is from the mended bench (design-time ru
 The sf and fs corners run at 1.7 V, and the passives corners at the supply and temperature of the locked corner of
 their process. Slow transistors with fast passives at 1.7 V and 125 C miss the track loop's margin, the local
 loop's and the settling row, because the track loop's crossing follows the passives (94 MHz there) while the local
-loop and the hold amplifier run on fixed currents and are slowest there. Three attempts are recorded in
+loop and the hold amplifier run on fixed currents and are slowest there. For the same reason fast transistors at
+1.7 V and 125 C with the ff corner's low passives, which this table does not show, fail the track-loop margin
+and settling rows. Three attempts are recorded in
 `doc/attempts/crossed_margin_1.rst` to `crossed_margin_3.rst`: a lead resistor in series with C_H, the lead on
 part of C_H with longer nulling resistors, and more current in the hold amplifier's output stage. The first raised
 the track loop at the crossing to 57.5 to 63.8 deg but took the hold amplifier's loop there to 33 to 40 deg. The
