@@ -1,10 +1,11 @@
 Design review
 =============
 
-The table has 42 rows. The plan was reviewed before design work by readers who had no part in it, and a second
+The table has 44 rows. The plan was reviewed before design work by readers who had no part in it, and a second
 review of the plan added two cases later. Rows 1 to 19 come from those reviews. Rows 20 to 33 are cases that the
 drawn blocks' own benches, the crossed corners, the model and the review of the first cut found afterwards, and rows
-34 to 38 come from the review of the hold-mode isolation plan and rows 39 to 42 from the review of the hold tie, both at the end of this page. Each row gives the failing
+34 to 38 come from the review of the hold-mode isolation plan and rows 39 to 42 from the review of the hold tie, both at the end of this page, where rows 43 and 44 follow them
+from the offset and crossed-corner benches. Each row gives the failing
 case as it was found, its severity, what the design does about it, and the run of the delivered circuit that covers
 it with its figure.
 
@@ -59,7 +60,7 @@ typical held-sample error (1.67 against 1.62 mV) and the model row (0.73 against
    * - 7
      - G_mfb clipped in every hold of the SFDR tone.
      - medium
-     - G_mfb tail raised to 0.8 mA (0.4 mA a side, the input current of a 24 ns hold at full scale) and G_mff to 1.2 mA. That moved the knee only, and the hold shunt and tie (rows 34 and 35) took the hold current off G_mfb, which now moves 23 uA of its tail in a hold with 1 V across it at tt (doc/power.rst). Held values are read 1 ns before the next track edge.
+     - G_mfb tail raised to 0.8 mA (0.4 mA a side, the input current of a 24 ns hold at full scale) and G_mff to 1.2 mA, both cut to 0.8 of that by row 43. That moved the knee only, and the hold shunt and tie (rows 34 and 35) took the hold current off G_mfb, which now moves 23 uA of its tail in a hold with 1 V across it at tt (doc/power.rst). Held values are read 1 ns before the next track edge.
      - ``sfdr``: 65.9 dBc worst (ss_cold, CI). ``testmode`` holds a full-scale tone: 0.90 mV worst (ss_hot, CI).
    * - 8
      - The Sigma CMFB load changes 25 times between track and hold.
@@ -84,7 +85,7 @@ typical held-sample error (1.67 against 1.62 mV) and the model row (0.73 against
    * - 12
      - The local loop's crossover spread 2.5 to 1 over the corners, and long channels slowed it.
      - medium
-     - G_mfb and G_mff at L = 0.5 um, 0.55 um since the offset change (row 28), A at 0.35 um.
+     - G_mfb and G_mff at L = 0.5 um, 0.55 um since the offset change (row 28) and 0.62 um since row 43, A at 0.35 um.
      - ``local``: 58.7 deg worst (ff_hot, CI), crossing 203 (ff_hot) to 389 MHz (ss_cold) (design-time).
    * - 13
      - A floating class-AB control does not fit under 1.7 V with a pfet_01v8 output device.
@@ -164,7 +165,7 @@ typical held-sample error (1.67 against 1.62 mV) and the model row (0.73 against
    * - 28
      - The offset row had been met by a favourable draw. Its per-device budget is 4.7 mV, from the pfet_01v8_lvt pairs G_mfb and G_mff and A's lvt input pair.
      - high
-     - A's pair regular-vt at the same size, G_mfb and G_mff 0.55 um long, A's tail 0.64 mA. Larger devices on S or y were tried and cost the local loop too much.
+     - A's pair regular-vt at the same size, G_mfb and G_mff 0.55 um long, A's tail 0.64 mA. Larger devices on S or y were tried and cost the local loop too much. Row 43 changed the sizes again.
      - ``offset_schematic``: 3.35 mV with CI's seed (CI), 3.67 mV with ``--seed 2`` (design-time, commit c0f4203), budget 3.71 mV (doc/offset.rst, pending row offset_margin). ``loop`` at ff_hot: 51.3 deg (CI).
    * - 29
      - The extracted transconductor had one device per finger and made the whole-circuit benches five times slower.
@@ -295,3 +296,13 @@ rows 39 to 42.
      - low
      - The corner fs_cold (fs, 1.7 V, -40 C) is added to ``make nyquist``. Its feedthrough is 4.4 dB worse than ss_cold's, as the shunt's resistance predicts, and the 9.84375 MHz tone meets 60 dBc there.
      - ``signoff sim corners/anitrak_nyquist.toml sfdr_high feedthrough --corner fs_cold`` (design-time, commit cb368d9, core extracted): SFDR at 9.84375 MHz 70.0 dBc, feedthrough -51.0 dB at 4.84375 MHz and -50.7 dB at 9.84375 MHz, the worst of any corner run (pending row feedthrough).
+   * - 43
+     - At ss_cold 150 fixed-seed samples gave an offset sigma of 4.49 mV, because gm_fb times R_fb is highest there.
+     - high
+     - Pair tails cut to 0.8, A's tail raised to 1.04 mA, pairs 0.62 um long.
+     - ``offset_150``: 3.78 mV at ss_cold.
+   * - 44
+     - Fast transistors with low passives at 1.7 V, 125 C left 48.1 deg in the track loop and 20.00 ns of settling.
+     - low
+     - The faster local loop of row 43.
+     - ``make crossed``, ff_low_hot_passives_low: 51.0 deg, 17.7 ns.

@@ -450,3 +450,30 @@ margin could be read (``make crossed``, commits 12c066f and f3ff37d, core extrac
 stepping failed, and ngspice took a transient operating point that landed there. The bench now starts its
 operating points from the track values with a ``.nodeset``, which gives 79.6 deg there (design-time, commit
 cb368d9), and every loop post reads the deck's log and fails when an operating point was taken from a transient.
+
+Offset over 4 mV at ss_cold
+---------------------------
+
+The offset row had run its 30 samples at tt alone, where it gave 3.35 mV. At ss_cold the sigma over 150 fixed-seed
+samples was 4.49 mV (``offset_track``, commit 906af9d, schematic), and 3.71, 3.68, 3.67 and 3.20 mV at tt, ss_hot,
+ff_cold and ff_hot. The per-device budget at ss_cold gave 4.49 mV as well. The G_mfb and G_mff pairs reach the
+output through gm_fb times R_fb, which is 38% higher at ss_cold than at tt, and they carried two thirds of the
+variance there. Longer pairs alone (0.7 um) gave 3.90 mV but cut the local loop's crossing by a fifth, and
+settling then took 23.5 ns at ss_hot (scratch copy, core extracted). The fix moves current instead: the G_mfb and
+G_mff tails went from 0.8 and 1.2 mA to 0.64 and 0.96 mA, A's tail from 0.64 to 1.04 mA with its loads widened to
+match, and the pairs from 0.55 to 0.62 um. The 150-sample sigma is now 3.19, 3.17, 3.78, 3.15 and 2.79 mV at the
+five corners (``doc/offset.rst``), and the local loop, the track loop and the noise all came out better. Settling at
+the slow corners, set by the slew current, went from 16.4 and 16.8 ns to 17.9 and 17.6 ns (ss_hot and ss_cold,
+core extracted). The figures of the fix are design-time runs on commit OFFSETFIX, ``offset_track`` on the
+schematic and the rest with the core extracted.
+
+The track loop at fast transistors with low passives
+----------------------------------------------------
+
+The crossed corner ff_low_hot set no passives, so fast transistors at 1.7 V and 125 C were run with typical
+resistors and capacitors only. With the ff corners' low passives the track loop had 48.1 deg and the 1 V step took
+20.00 ns (``signoff sim corners/anitrak_crossed.toml loop settle --corner ff_low_hot_passives_low``, commit
+e2567e5, core extracted). The low resistors raise the loop's crossing to 90 MHz while the local loop runs on fixed
+currents and is slowest hot. The offset fix above made the local loop faster, and the same run on commit
+OFFSETFIX gives 51.0 deg and 17.7 ns there. It also met the settling and local-loop rows at slow transistors with low passives
+(17.7 ns and 55.5 deg), where the track loop went from 45.2 to 48.1 deg and stays in ``signoff/pending``.

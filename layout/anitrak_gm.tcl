@@ -75,26 +75,26 @@ device XMb5  pfet_01v8_lvt 7.5  1     1  1  pb   vdd  nbs  vdd
 device XMb6  nfet_01v8     8    2     1  1  nbs  dbs  nbs  vss
 device XMap  nfet_01v8     15   0.35  10 2  ssp  ta   ya   vss
 device XMan  nfet_01v8     15   0.35  10 2  ssn  ta   yb   vss
-device XMdp  pfet_01v8     8    0.25  5  1  ya   vdd  ya   vdd
-device XMdn  pfet_01v8     8    0.25  5  1  yb   vdd  yb   vdd
-device XMxp  pfet_01v8     8    0.25  4  1  yb   vdd  ya   vdd
-device XMxn  pfet_01v8     8    0.25  4  1  ya   vdd  yb   vdd
+device XMdp  pfet_01v8     13   0.25  5  1  ya   vdd  ya   vdd
+device XMdn  pfet_01v8     13   0.25  5  1  yb   vdd  yb   vdd
+device XMxp  pfet_01v8     13   0.25  4  1  yb   vdd  ya   vdd
+device XMxn  pfet_01v8     13   0.25  4  1  ya   vdd  yb   vdd
 device XMyh  nfet_01v8_lvt 5    0.15  2  1  trkb yb   ya   vss
-device XMat  nfet_01v8     5    0.5   64 2  ib   vss  ta   vss
-device XMtf  pfet_01v8_lvt 7.5  1     40 4  pb   vdd  tfb  vdd
-device XMfp  pfet_01v8_lvt 8    0.55  10 2  yb   tfb  sp   tfb
-device XMfn  pfet_01v8_lvt 8    0.55  10 2  ya   tfb  sn   tfb
-device XMsp  nfet_01v8     8    2     20 1  nbs  dsp  sp   vss
-device XMsn  nfet_01v8     8    2     20 1  nbs  dsn  sn   vss
-device XMtz  pfet_01v8_lvt 7.5  1     60 4  pb   vdd  tff  vdd
-device XMzp  pfet_01v8_lvt 8    0.55  15 3  yb   tff  azp  tff
-device XMzn  pfet_01v8_lvt 8    0.55  15 3  ya   tff  azn  tff
+device XMat  nfet_01v8     5    0.5   104 2  ib   vss  ta   vss
+device XMtf  pfet_01v8_lvt 7.5  1     32 4  pb   vdd  tfb  vdd
+device XMfp  pfet_01v8_lvt 8    0.62  10 2  yb   tfb  sp   tfb
+device XMfn  pfet_01v8_lvt 8    0.62  10 2  ya   tfb  sn   tfb
+device XMsp  nfet_01v8     8    2     16 1  nbs  dsp  sp   vss
+device XMsn  nfet_01v8     8    2     16 1  nbs  dsn  sn   vss
+device XMtz  pfet_01v8_lvt 7.5  1     48 4  pb   vdd  tff  vdd
+device XMzp  pfet_01v8_lvt 8    0.62  15 3  yb   tff  azp  tff
+device XMzn  pfet_01v8_lvt 8    0.62  15 3  ya   tff  azn  tff
 device XMczp pfet_01v8_lvt 8    0.35  30 1  vcas azp  zp   azp
 device XMczn pfet_01v8_lvt 8    0.35  30 1  vcas azn  zn   azn
-device XMkp  nfet_01v8     4    2     20 1  nbh  vss  zp   vss
-device XMkn  nfet_01v8     4    2     20 1  nbh  vss  zn   vss
-device XMqp  nfet_01v8     4    2     10 1  czi  vss  zp   vss
-device XMqn  nfet_01v8     4    2     10 1  czi  vss  zn   vss
+device XMkp  nfet_01v8     4    2     16 1  nbh  vss  zp   vss
+device XMkn  nfet_01v8     4    2     16 1  nbh  vss  zn   vss
+device XMqp  nfet_01v8     4    2     8  1  czi  vss  zp   vss
+device XMqn  nfet_01v8     4    2     8  1  czi  vss  zn   vss
 device XMwt1 pfet_01v8_lvt 7.5  1     2  1  pb   vdd  tz1  vdd
 device XMwt2 pfet_01v8_lvt 7.5  1     2  1  pb   vdd  tz2  vdd
 device XMw1  pfet_01v8_lvt 4    0.5   4  1  zp   tz1  vss  tz1
@@ -104,9 +104,9 @@ device XMw4  pfet_01v8_lvt 4    0.5   4  1  vref tz2  czo  tz2
 device XMwd  nfet_01v8     4    2     2  1  czo  vss  czo  vss
 
 # One-finger dummies with every terminal on tff close the pair row. LVS drops them as shorted.
-device XDz   pfet_01v8_lvt 8    0.55  2  2  tff  tff  tff  tff
+device XDz   pfet_01v8_lvt 8    0.62  2  2  tff  tff  tff  tff
 
-resistor XRs  res_high_po_5p73 5.73 18.2 {dsn dsp}
+resistor XRs  res_high_po_5p73 5.73 22.75 {dsn dsp}
 resistor XRb6 res_high_po_0p35 0.35 24   {dbs}
 
 # rows top to bottom, units left to right, mirrored right of the axis
