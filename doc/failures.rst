@@ -464,7 +464,7 @@ G_mff tails went from 0.8 and 1.2 mA to 0.64 and 0.96 mA, A's tail from 0.64 to 
 match, and the pairs from 0.55 to 0.62 um. The 150-sample sigma is now 3.19, 3.17, 3.78, 3.15 and 2.79 mV at the
 five corners (``doc/offset.rst``), and the local loop, the track loop and the noise all came out better. Settling at
 the slow corners, set by the slew current, went from 16.4 and 16.8 ns to 17.9 and 17.6 ns (ss_hot and ss_cold,
-core extracted). The figures of the fix are design-time runs on commit OFFSETFIX, ``offset_track`` on the
+core extracted). The figures of the fix are design-time runs on commit 8f9e03a, ``offset_track`` on the
 schematic and the rest with the core extracted.
 
 The track loop at fast transistors with low passives
@@ -475,5 +475,5 @@ resistors and capacitors only. With the ff corners' low passives the track loop 
 20.00 ns (``signoff sim corners/anitrak_crossed.toml loop settle --corner ff_low_hot_passives_low``, commit
 e2567e5, core extracted). The low resistors raise the loop's crossing to 90 MHz while the local loop runs on fixed
 currents and is slowest hot. The offset fix above made the local loop faster, and the same run on commit
-OFFSETFIX gives 51.0 deg and 17.7 ns there. It also met the settling and local-loop rows at slow transistors with low passives
+8f9e03a gives 51.0 deg and 17.7 ns there. It also met the settling and local-loop rows at slow transistors with low passives
 (17.7 ns and 55.5 deg), where the track loop went from 45.2 to 48.1 deg and stays in ``signoff/pending``.

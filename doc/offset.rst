@@ -145,7 +145,7 @@ the sigma is:
 
 The locked row's 30 samples of the ``offset`` bench give 2.90, 2.91, 3.39, 2.87 and 2.59 mV at the same corners
 with CI's seed, and 3.13 mV at tt with ``--seed 2``. All of these are design-time runs of ``signoff sim
-signoff/anitrak.toml offset_track`` (or ``offset_schematic``) ``--corner CORNER`` on commit OFFSETFIX, as is the
+signoff/anitrak.toml offset_track`` (or ``offset_schematic``) ``--corner CORNER`` on commit 8f9e03a, as is the
 budget above.
 
 Sizing

@@ -84,7 +84,7 @@ aimed at the model, is a listed miss (below). The test-pad row compares the pad 
 the value that the next stage reads 24 ns after it, across held values of -0.5, 0 and +0.5 V with the input at the
 far end of the range at the read. The offset row runs its 30 samples at each corner. Over 150 fixed-seed samples
 at the track operating point (row offset_150) the sigma is 2.79 to 3.78 mV, worst at ss_cold (design-time run of
-`signoff sim signoff/anitrak.toml offset_track --samples 150 --corner CORNER` on commit OFFSETFIX, `doc/offset.rst`). The settle bench also prints the peak of the slow undershoot that follows the ringing,
+`signoff sim signoff/anitrak.toml offset_track --samples 150 --corner CORNER` on commit 8f9e03a, `doc/offset.rst`). The settle bench also prints the peak of the slow undershoot that follows the ringing,
 20 to 30 ns after the track edge: it is 0.33 mV against the 0.51 mV band at ss_hot, so that corner's settling
 figure sits near a jump of several ns (review row 39 in `doc/design_review.rst`).
 
