@@ -85,7 +85,10 @@ def split_deck(deck_text, top_netlist, instances, header, netlist, bench_folder)
     """The power deck on the split circuit, measuring each block's source over the bench's own window."""
     lines = deck_text.splitlines()
     out = [lines[0], f".include {header}", f".include {netlist}"]
-    saved = measured = closed = False
+    saved = measured = printed = closed = False
+    # The split is printed before the deck's own first print, while the normal-mode run is still the
+    # current plot: a later analysis (the test-mode run) would leave its vectors out of reach.
+    split_print = "print isup vsupply " + " ".join(f"block_{name}" for name in instances)
     for line in lines[1:]:
         lowered = line.lower()
         if re.match(r"^\.include\s+\S*anitrak\.spice\s*$", lowered):
@@ -99,9 +102,15 @@ def split_deck(deck_text, top_netlist, instances, header, netlist, bench_folder)
             out += [line, "option num_threads=1"]
             continue
         if lowered.startswith(".endc"):
-            out += ["print isup vsupply " + " ".join(f"block_{name}" for name in instances), line]
+            if not printed:
+                out.append(split_print)
+                printed = True
+            out.append(line)
             closed = True
             continue
+        if measured and not printed and (lowered.startswith("print ") or re.match(r"^(tran|ac|op|dc|alter)\b", lowered)):
+            out.append(split_print)
+            printed = True
         if lowered.startswith("save "):
             sources = " ".join(f"i(v.{PATH_TO_CORE}.{SOURCE_PREFIX}{name})" for name in instances)
             out.append(f"{line} {sources}")

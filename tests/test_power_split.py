@@ -77,7 +77,20 @@ def test_the_deck_measures_each_block_over_the_bench_window():
     assert "meas tran block_xone avg i(v.xdut.xcore.vblock_xone) from=0.25u to=1.05u" in lines
     printed = lines.index("print isup vsupply block_xone block_xthree")
     assert printed > lines.index("meas tran vsupply avg v(vdd) from=0.25u to=1.05u")
-    assert lines[printed + 1] == ".endc"
+    assert lines[printed + 1] == "print power_mw"
+    assert lines.count("print isup vsupply block_xone block_xthree") == 1
+
+
+def test_the_split_is_printed_before_a_later_run_replaces_the_plot():
+    later = DECK.replace("print power_mw\n", "print power_mw\nalter vtst dc = 1.8\ntran 50p 1.05u 0 100p\n"
+                         "meas tran isup_test avg i(vsup) from=0.25u to=1.05u\nprint power_test_mw\n")
+    lines = split_deck(later, "TOP", ["xone"], "/h.spice", "/n.spice", "/b").splitlines()
+    printed = lines.index("print isup vsupply block_xone")
+    assert lines.count("print isup vsupply block_xone") == 1
+    assert lines.index("meas tran vsupply avg v(vdd) from=0.25u to=1.05u") < printed < lines.index("alter vtst dc = 1.8")
+    without_print = DECK.replace("print power_mw\n", "")
+    lines = split_deck(without_print, "TOP", ["xone"], "/h.spice", "/n.spice", "/b").splitlines()
+    assert lines[lines.index("print isup vsupply block_xone") + 1] == ".endc"
 
 
 def test_a_deck_without_the_supply_average_is_refused():
