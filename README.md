@@ -104,29 +104,25 @@ move was not traced.
 
 ### First Nyquist zone
 
-`make nyquist` (`corners/anitrak_nyquist.toml`, commit c0f4203, core extracted, 34 minutes on 5 cores) gives, worst
-over the five corners:
+`make nyquist` (`corners/anitrak_nyquist.toml`, commit edf70d9, core extracted, 11 minutes on 8 cores) gives, worst
+over the five locked corners and fs at 1.7 V and -40 C, the corner at which the hold shunt has least gate drive:
 
 | Tone | SFDR | Where | Range | Feedthrough in a long hold | Where | Range |
 |---|---|---|---|---|---|---|
-| 2.34375 MHz | 71.7 dBc | ss_cold | 71.7 to 76.6 | | | |
-| 4.84375 MHz | 65.9 dBc | ss_cold | 65.9 to 73.0 | -55.6 dB | ss_cold | -71.7 to -55.6 |
-| 7.34375 MHz | 62.0 dBc | ss_cold | 62.0 to 71.0 | | | |
-| 9.84375 MHz | **58.6 dBc** | ss_cold | 58.6 to 67.9 | -55.1 dB | ss_cold | -71.5 to -55.1 |
+| 2.34375 MHz | 71.9 dBc | ss_cold | 71.9 to 83.1 | | | |
+| 4.84375 MHz | 66.1 dBc | ss_cold | 66.1 to 86.8 | -50.9 dB | fs_cold | -71.7 to -50.9 |
+| 7.34375 MHz | 62.0 dBc | ss_cold | 62.0 to 80.4 | | | |
+| 9.84375 MHz | **58.4 dBc** | ss_cold | 58.4 to 71.9 | -50.6 dB | fs_cold | -71.4 to -50.6 |
 
 The rows of that configuration are the project's own: SFDR of at least 60 dBc at each tone, and the aim of -70 dB
-for feedthrough. Before the shunt the tt figures were 81.0, 73.8, 53.2 and 50.1 dBc and -51.5 dB. That run is of
-the circuit before trkb's wire estimate went from 20 to 35 fF, and was not repeated. The corner at which the
-hold shunt has least gate drive, fs at 1.7 V and -40 C, has since been added to the configuration, and there the
-9.84375 MHz tone gives 70.0 dBc and the feedthrough is -51.0 and -50.7 dB at 4.84375 and 9.84375 MHz, the worst of
-any corner (design-time run of `signoff sim corners/anitrak_nyquist.toml sfdr_high feedthrough --corner
-fs_cold` on commit cb368d9). The misses (9.84375 MHz at ss_cold, feedthrough at five of the six corners) stand
-in `signoff/pending`, and the datasheet has every corner.
+for feedthrough. Before the shunt the tt figures were 81.0, 73.8, 53.2 and 50.1 dBc and -51.5 dB. The misses
+(9.84375 MHz at ss_cold, feedthrough at five of the six corners) stand in `signoff/pending`, and the datasheet has
+every corner.
 
 `make sfdr-mismatch` runs the SFDR row with the ten fixed-seed mismatch samples at ss_hot and ff_hot, outside CI
-(`corners/anitrak_sfdr_mismatch.toml`, commit 7bff86a, core extracted, 30 minutes on 8 cores shared with other
-work). Every sample meets 60 dBc. The worst sample at ss_hot is sample 8 with 60.4 dBc (62.9 to 80.1 dBc for the
-others), and at ff_hot it is sample 8 with 65.4 dBc (66.1 to 72.3 dBc), the third harmonic in both.
+(`corners/anitrak_sfdr_mismatch.toml`, commit edf70d9, core extracted, 10 minutes on 8 cores). Every sample meets
+60 dBc. The worst sample at ss_hot is sample 8 with 62.3 dBc (65.1 to 79.0 dBc for the others), and at ff_hot it is
+sample 8 with 66.8 dBc (68.0 to 71.4 dBc).
 
 Each drawn block is also signed off alone in the same CI run:
 
@@ -165,33 +161,32 @@ its second entry, aimed at the row model_sfdr_level, is a listed miss in `signof
 ### Crossed corners
 
 `make crossed` runs the short benches at the crossings that the ranges allow, with the core drawn and extracted,
-outside CI (`corners/anitrak_crossed.toml`, commit f3ff37d, 10.5 minutes on 8 cores shared with other work). The
-limits are the specification's. At fs, 1.7 V, -40 C the loop bench's hold run fell onto a rail through a transient
-operating point in that run; its figure is from the mended bench (design-time run on commit cb368d9).
+outside CI (`corners/anitrak_crossed.toml`, commit edf70d9, 6.4 minutes on 8 cores). The limits are the
+specification's.
 
-| Row | ff 1.7 V 125 C, typical passives | ss 1.9 V -40 C | sf -40 C | sf 125 C | fs -40 C | fs 125 C | ss, passives low | ff, passives high |
-|---|---|---|---|---|---|---|---|---|
-| settling (ns) | 17.9 | 12.8 | 13.7 | 16.8 | 14.9 | 18.1 | **20.25** | 15.2 |
-| track loop and hold amplifier (deg) | 56.9 | 57.0 | 50.3 | 57.2 | 62.0 | 54.3 | **45.2** | 59.9 |
-| local loop (deg) | 66.1 | 58.8 | 61.8 | 63.5 | 62.3 | 65.5 | **49.5** | 55.4 |
-| worst CMFB (deg) | 86.7 | 72.1 | 72.6 | 88.7 | 80.7 | 85.9 | 87.4 | 76.2 |
-| test buffer (deg) | 72.4 | 74.1 | 72.5 | 71.8 | 72.9 | 71.6 | 63.6 | 85.0 |
-| start-up (us) | 0 | 0 | 0.13 | 0 | 0 | 0 | 0 | 0 |
-| held-sample error (mV) | 2.27 | 1.46 | 1.47 | 2.86 | 1.53 | 2.41 | 2.82 | 1.91 |
-| noise estimate (uV) | 302 | 252 | 266 | 318 | 240 | 303 | 360 | 220 |
+| Row | ff 1.7 V 125 C, typical passives | ff 1.7 V 125 C, passives low | ss 1.9 V -40 C | sf -40 C | sf 125 C | fs -40 C | fs 125 C | ss, passives low | ff, passives high |
+|---|---|---|---|---|---|---|---|---|---|
+| settling (ns) | 19.17 | 17.74 | 13.91 | 14.93 | 17.56 | 15.14 | 19.67 | 17.66 | 15.74 |
+| track loop and hold amplifier (deg) | 59.0 | 51.0 | 57.7 | 51.2 | 59.0 | 63.1 | 56.6 | **48.1** | 59.7 |
+| local loop (deg) | 71.7 | 62.6 | 63.1 | 66.6 | 69.4 | 66.6 | 71.1 | 55.5 | 58.9 |
+| worst CMFB (deg) | 85.2 | 82.3 | 77.3 | 77.1 | 90.4 | 81.4 | 84.3 | 85.5 | 80.8 |
+| test buffer (deg) | 72.4 | 64.9 | 74.1 | 72.5 | 71.8 | 72.9 | 71.6 | 63.6 | 85.0 |
+| start-up (us) | 0 | 0 | 0 | 0.08 | 0 | 0 | 0 | 0 | 0 |
+| held-sample error (mV) | 2.13 | 2.06 | 1.49 | 1.49 | 2.67 | 1.54 | 2.15 | 2.65 | 1.95 |
+| noise estimate (uV) | 281 | 303 | 233 | 245 | 294 | 223 | 282 | 328 | 205 |
 
 The sf and fs corners run at 1.7 V, and the passives corners at the supply and temperature of the locked corner of
-their process. Slow transistors with fast passives at 1.7 V and 125 C miss the track loop's margin, the local
-loop's and the settling row, because the track loop's crossing follows the passives (94 MHz there) while the local
-loop and the hold amplifier run on fixed currents and are slowest there. For the same reason fast transistors at
-1.7 V and 125 C with the ff corner's low passives, which this table does not show, fail the track-loop margin
-and settling rows. Three attempts are recorded in
-`doc/attempts/crossed_margin_1.rst` to `crossed_margin_3.rst`: a lead resistor in series with C_H, the lead on
-part of C_H with longer nulling resistors, and more current in the hold amplifier's output stage. The first raised
-the track loop at the crossing to 57.5 to 63.8 deg but took the hold amplifier's loop there to 33 to 40 deg. The
-second, and the third with the lead resistor, met both loops at the crossing but took the hold amplifier's loop at
-ss_cold to 30 to 44 deg, and the third alone left the track loop at 46.8 to 48.6 deg and the power row at 8.25 to
-8.72 mW, so none was kept. The misses stand in `signoff/pending` with the noise row.
+their process, except the ff corner with low passives, which takes 1.7 V and 125 C. Slow transistors with fast
+passives at 1.7 V and 125 C miss the track loop's margin, because the track loop's crossing follows the passives
+while the hold amplifier runs on fixed currents and is slowest there. Three attempts on the circuit before the
+offset fix are recorded in `doc/attempts/crossed_margin_1.rst` to `crossed_margin_3.rst` (a lead resistor in
+series with C_H, the lead on part of C_H with longer nulling resistors, and more current in the hold amplifier's
+output stage). Each lost the hold amplifier's own loop at the crossing or at ss_cold, or took the power row over
+8 mW, so none was kept. The offset fix of commit 8f9e03a made the local loop faster, which took this crossing from
+45.2 to 48.1 deg and met its settling and local-loop rows (20.25 ns and 49.5 deg before). The miss stands in
+`signoff/pending` with the noise row. Fast transistors at 1.7 V and 125 C settle in 19.2 ns with typical passives
+and 19.7 ns at fs, the least settling margin of any corner, where a slow undershoot after the overshoot of the
+slew takes the last 5 ns.
 
 ### CI time
 
