@@ -39,39 +39,38 @@ configuration of its own with DRC, LVS and one row on the block alone.
 
 ## Results
 
-The extracted column comes from a run of `.ci/run` on a clean clone of commit 3a31b80 with an empty HOME (8 cores,
-two of them busy with the datasheet's runs, 3021 s), in which the four drawn blocks are extracted flat
-(capacitance only) and the bias, hold amplifier, clock generator, test mux and test buffers are schematics with
-junction areas and estimated wire loads. The offset row and the second track-loop row run every block on its
-schematic, as their definitions ask. The schematic column is the same benches with every block on its schematic
-(design-time run of `signoff sim signoff/anitrak.toml sfdr sfdr_high noise settle loop local cmfb buffer testmode
-power function startup --schematic` on commit 7bff86a, whose circuit equals that of 3a31b80). The commits after
-3a31b80 change only documents, plots, the plot titles of `model/records.py`, and the datasheet's plot script with
-its tests, which pass (`python3 -m pytest -q tests`, 156 tests, on a clean clone with an empty HOME); CI was not
-run whole on them. Worst is over the
-five corners (tt 1.8 V 27 C, ss 1.7 V 125 C and -40 C, ff 1.9 V -40 C and 125 C) unless a row says otherwise.
+The extracted column comes from a run of `.ci/run` on a clean clone of commit 2a3f226 with an empty HOME (8 cores,
+1484 s), in which the four drawn blocks are extracted flat (capacitance only) and the bias, hold amplifier, clock
+generator, test mux and test buffers are schematics with junction areas and estimated wire loads. The offset rows
+and the second track-loop row run every block on its schematic, as their definitions ask. The schematic column is
+the same benches with every block on its schematic (design-time run of `signoff sim signoff/anitrak.toml sfdr
+sfdr_high noise settle loop local cmfb buffer testmode power function startup --schematic --samples 0` on commit
+2a3f226). The commits after 2a3f226 change only documents, pending rows and the comment lines of a planted fault's
+patch, and CI was not run whole on them. Worst is over the five corners (tt 1.8 V 27 C, ss 1.7 V 125 C and -40 C,
+ff 1.9 V -40 C and 125 C) unless a row says otherwise.
 
 | Row | Limit | Extracted, worst | Where | Range | Schematic, worst | Where | Status |
 |---|---|---|---|---|---|---|---|
-| SFDR, 4.84375 MHz, 1 Vpp | at least 60 dBc | 65.9 dBc | ss_cold | 65.9 to 72.8 | 66.2 dBc | ss_cold | met |
-| SFDR, 10 mismatch samples | at least 60 dBc | 68.7 dBc | tt | 68.7 to 86.4 | 67.0 dBc | tt | met |
-| SFDR, 9.84375 MHz (stretch) | at least 66 dBc | 58.5 dBc | ss_cold | 58.5 to 69.8 | 58.6 dBc | ss_cold | missed, gates nothing |
-| Output noise estimate | at most 200 uV | 321.4 uV | ff_hot | 243.8 to 321.4 | 327.4 uV | ff_hot | missed, out of reach at 8 mW |
-| Settling, 1 V step to 0.1% | at most 20 ns | 16.8 ns | ss_cold | 12.6 to 16.8 | 16.7 ns | ss_hot | met |
-| Track-loop phase margin | at least 50 deg | 51.3 deg | ff_hot | 51.3 to 62.0 | 53.8 deg | ff_hot | met |
-| Track-loop phase margin on the schematic netlists | at least 50 deg | | | | 53.8 deg | ff_hot | met |
-| Local loop phase margin | at least 50 deg | 58.7 deg | ff_hot | 58.7 to 65.8 | 62.2 deg | ff_cold | met |
-| Worst CMFB phase margin | at least 50 deg | 72.7 deg | ff_cold | 72.7 to 91.9 | 71.1 deg | ff_cold | met |
-| Test buffer phase margin | at least 50 deg | 66.5 deg | ff_hot | 66.5 to 78.5 | 66.5 deg | ff_hot | met |
-| Hold amplifier loop through C_H, switch closed | at least 50 deg | 55.9 deg | ss_cold | 55.9 to 72.4 | 54.6 deg | ss_cold | met |
-| Hold amplifier loop through C_H, switch open | at least 50 deg | 78.0 deg | ss_cold | 78.0 to 101.0 | 78.9 deg | ss_cold | met |
+| SFDR, 4.84375 MHz, 1 Vpp | at least 60 dBc | 66.1 dBc | ss_cold | 66.1 to 73.3 | 66.6 dBc | ss_cold | met |
+| SFDR, 10 mismatch samples | at least 60 dBc | 69.9 dBc | tt | 69.9 to 85.0 | not run | | met |
+| SFDR, 9.84375 MHz (stretch) | at least 66 dBc | 58.4 dBc | ss_cold | 58.4 to 71.9 | 58.6 dBc | ss_cold | missed, gates nothing |
+| Output noise estimate | at most 200 uV | 296.5 uV | ff_hot | 225.3 to 296.5 | 302.8 uV | ff_hot | missed, out of reach at 8 mW |
+| Settling, 1 V step to 0.1% | at most 20 ns | 17.9 ns | ss_hot | 13.2 to 17.9 | 17.9 ns | ss_hot | met |
+| Track-loop phase margin | at least 50 deg | 53.7 deg | ff_hot | 53.7 to 63.3 | 54.9 deg | ss_cold | met |
+| Track-loop phase margin on the schematic netlists | at least 50 deg | | | | 54.9 deg | ss_cold | met |
+| Local loop phase margin | at least 50 deg | 64.0 deg | ff_cold | 64.0 to 71.1 | 66.3 deg | ff_cold | met |
+| Worst CMFB phase margin | at least 50 deg | 75.9 deg | ff_cold | 75.9 to 91.0 | 76.5 deg | ff_cold | met |
+| Test buffer phase margin | at least 50 deg | 66.5 deg | ff_hot | 66.5 to 78.4 | 66.5 deg | ff_hot | met |
+| Hold amplifier loop through C_H, switch closed | at least 50 deg | 56.4 deg | ss_cold | 56.4 to 72.8 | 54.9 deg | ss_cold | met |
+| Hold amplifier loop through C_H, switch open | at least 50 deg | 77.9 deg | ss_cold | 77.9 to 101.0 | 78.7 deg | ss_cold | met |
 | Start-up after a 1 us ramp | at most 2 us | 0.08 us | ss_cold | 0 to 0.08 | 0.08 us | ss_cold | met |
-| Offset, sigma of 30 samples on the schematic | at most 4 mV | | | | 3.39 mV | ss_cold | met |
-| Test pad against the core's held value | at most 2 mV | 0.90 mV | ss_hot | 0.14 to 0.90 | 0.93 mV | ss_hot | met |
-| Power, normal mode | at most 8 mW | 7.82 mW | tt only | | 7.82 mW | tt only | met |
-| Held-sample error, typical | at most 10 mV | 1.67 mV | tt | | 1.60 mV | tt | met |
-| Held-sample error | at most 10 mV | 2.81 mV | ss_hot | 1.40 to 2.81 | 2.80 mV | ss_hot | met |
-| Model SFDR against the transistors', tt | at most 3 dB | 0.73 dB | tt only | | not run | | met |
+| Offset, sigma of 30 samples on the schematic | at most 4 mV | | | | 3.39 mV | ss_cold | met, 2.59 to 3.39 |
+| Offset, sigma of 150 samples on the schematic (row offset_150) | at most 4 mV | | | | 3.78 mV | ss_cold | met, 2.79 to 3.78 |
+| Test pad against the core's held value | at most 2 mV | 0.90 mV | ss_hot | 0.14 to 0.90 | 0.94 mV | ss_hot | met |
+| Power, normal mode | at most 8 mW | 7.76 mW | tt only | | 7.75 mW | tt only | met |
+| Held-sample error, typical | at most 10 mV | 1.69 mV | tt | | 1.61 mV | tt | met |
+| Held-sample error | at most 10 mV | 2.69 mV | ss_hot | 1.41 to 2.69 | 2.67 mV | ss_hot | met |
+| Model SFDR against the transistors', tt | at most 3 dB | 1.68 dB | tt only | | not run | | met |
 | Sequencer bench failures, Icarus and Verilator | 0 | 0 and 0 | logic | | | | met |
 | Sequencer outputs unknown after reset | 0 | 0 | logic | | | | met |
 | Sequencer routed: violations, setup and hold slack (slow, fast, 5% derate) | 0, at least 0 ns | 0; 17.54 and 0.52 ns; 18.96 and 0.12 ns | sky130_fd_sc_hd | | | | met |
@@ -82,25 +81,22 @@ failed item stands in `signoff/pending`. The noise row is locked as out of reach
 recorded as out of reach. Four of the five planted faults are caught, and the bias-mirror fault's second entry,
 aimed at the model, is a listed miss (below). The test-pad row compares the pad 1 us after the sampling edge with
 the value that the next stage reads 24 ns after it, across held values of -0.5, 0 and +0.5 V with the input at the
-far end of the range at the read. The offset row runs its 30 samples at each corner. Over 150 fixed-seed samples
-at the track operating point (row offset_150) the sigma is 2.79 to 3.78 mV, worst at ss_cold (design-time run of
-`signoff sim signoff/anitrak.toml offset_track --samples 150 --corner CORNER` on commit 8f9e03a, `doc/offset.rst`). The settle bench also prints the peak of the slow undershoot that follows the ringing,
-20 to 30 ns after the track edge: it is 0.33 mV against the 0.51 mV band at ss_hot, so that corner's settling
-figure sits near a jump of several ns (review row 39 in `doc/design_review.rst`).
+far end of the range at the read. The offset row runs its 30 samples at each corner, and the project's own row
+offset_150 holds the same figure over 150 samples at the track operating point, because a sigma of 30 samples is
+uncertain by about 13% (`doc/offset.rst`). The settle bench also prints the peak of the slow undershoot that
+follows the ringing, 20 to 30 ns after the track edge: it is 0.23 mV against the 0.51 mV band at ss_hot.
 
-`doc/datasheet.md` adds what the next stage needs beyond the rows, from `make datasheet` (core extracted, tt and
-the worst locked corner): a track-mode bandwidth of 235 MHz at tt and 162 MHz at ss_hot, a full-power bandwidth of
-110.8 and 86.6 MHz, THD of -72.9 dBc at tt and -65.5 dBc at ss_cold, SNR and SINAD estimates of 62.3 and 61.9 dB at
-tt, supply and common-mode rejection with ten mismatch samples (worst -57.3 and -39.8 dB, both short of the -60 dB
-aims, in `signoff/pending`), an input common-mode range of 0.4 to 1.55 V for 60 dBc, and 10.90 mW in test mode.
-Those runs are of the circuit of 48467ff; at tt the delivered circuit gives the same bandwidth and SNR estimate and
-THD of -71.8 dBc.
+The transconductor of this circuit runs its G_mfb and G_mff tails at 0.64 and 0.96 mA and A at 1.04 mA, with pairs
+0.62 um long (commit 8f9e03a). Against the earlier circuit (CI of commit 3a31b80) that took the offset at ss_cold
+from 4.49 to 3.78 mV over 150 samples, the track loop at ff_hot from 51.3 to 53.7 deg, the local loop from 58.7 to
+64.0 deg and the noise estimate from 321.4 to 296.5 uV, and it cost about 1 ns of settling at the slow corners
+(16.8 to 17.9 ns worst) and 2,409 um² of transconductor area.
 
-The circuit of 3a31b80 differs from that of the earlier CI run (commit 6727501) only in trkb's wire estimate
-(35 fF against 20 fF). Every row's worst figure agrees with that run to the digits given here, except the
-9.84375 MHz stretch row (58.6 to 58.5 dBc), the typical held-sample error (1.62 to 1.67 mV) and the model row
-(1.71 to 0.73 dB), and the best corners of the two SFDR rows moved by up to 1.9 dB. The cause of the model row's
-move was not traced.
+`doc/datasheet.md` adds what the next stage needs beyond the rows, from `make datasheet` (commit edf70d9, core
+extracted): a track-mode bandwidth of 214 MHz at tt and 146 MHz at ss_hot, a full-power bandwidth of 91.0 and 71.3
+MHz, THD of -71.7 dBc at tt and -65.7 dBc at ss_cold, SNR and SINAD estimates of 62.9 and 62.4 dB at tt, supply and
+common-mode rejection with ten mismatch samples (worst -56.7 and -39.7 dB, both short of the -60 dB aims, in
+`signoff/pending`), an input common-mode range of 0.4 to 1.55 V for 60 dBc, and 10.83 mW in test mode.
 
 ### First Nyquist zone
 
@@ -131,7 +127,7 @@ Each drawn block is also signed off alone in the same CI run:
 | anitrak_hcap | `signoff/anitrak_hcap.toml` | clean, match | side-to-side mismatch of C_H, at most 0.5% | 1.7e-14 % (5.11 to 6.43 pF a side) | 23,456 um² |
 | anitrak_rnet | `signoff/anitrak_rnet.toml` | clean, match | R_fb/R_in error, at most 0.2% | 1.2e-12 % | 828 um² |
 | anitrak_switch | `signoff/anitrak_switch.toml` | clean, match | track switch drop at the slew current, at most 30 mV | 26.96 mV (ss_hot) | 3,967 um² |
-| anitrak_gm | `signoff/anitrak_gm.toml` | clean, match | feedforward ratio N, 1.4 to 1.6 | 1.426 (ss_cold) | 19,765 um² |
+| anitrak_gm | `signoff/anitrak_gm.toml` | clean, match | feedforward ratio N, 1.4 to 1.6 | 1.442 (ss_cold) | 22,174 um² |
 
 The capacitor and resistor rows see no mismatch (signoff samples mismatch only where a row asks for it), so they
 guard the drawing: a capacitor unit on the wrong side or a resistor bar of the wrong size moves them by far more.
@@ -140,16 +136,17 @@ Five faults are planted, each a patch that signoff applies to a copy (`tests/fau
 | Fault | Caught by |
 |---|---|
 | one hold-capacitor unit wired to the other side | LVS in `signoff/anitrak_hcap.toml` |
-| the G_mff tail doubled, in schematic and layout alike | the power row |
-| the transconductor's bias mirror given its neighbour's half-width line, so every tail in anitrak_gm runs at half current | the settling row (25.7 ns at tt) |
-| the hold shunt's gates on trk instead of trkb, in schematic and layout alike, so the shunt closes in track | the settling row (47.3 ns at tt, design-time run with the core extracted) |
+| the G_mff tail doubled, in schematic and layout alike | the power row (8.67 mW at tt) |
+| the transconductor's bias mirror given its neighbour's half-width line, so every tail in anitrak_gm runs at half current | the settling row at every corner (22.7 to 30.0 ns, 26.7 ns at tt) |
+| the hold shunt's gates on trk instead of trkb, in schematic and layout alike, so the shunt closes in track | the settling row at every corner (22.7 to 90.4 ns, 65.7 ns at tt) |
 | the sequencer's freeze compared with RUN_PERIODS where RUN_PERIODS - 1 is meant, so the 65th sample is held | the sequencer's bench in Icarus |
 
 The bias-mirror fault moved the model before the hold shunt: the model bench extracted a slew rate of 0.18 V/ns
 against 0.35 V/ns and a G_mfb knee of 0.19 V against 0.36 V, and the transistors' SFDR at 4.84375 MHz fell to
 55.4 dBc, which the model followed within 2.0 dB (design-time run at tt on commit cca6e97). With the shunt and the
-tie there is no knee left to move, and the model's own SFDR stays at 73.5 dBc under the fault (71.2 dBc intact), so
-its second entry, aimed at the row model_sfdr_level, is a listed miss in `signoff/pending`.
+tie there is no knee left to move. In the CI run above the fault takes the model's slew rate from 0.259 to 0.172
+V/ns and its time constant from 2.14 to 2.34 ns, but the model's own SFDR is 73.9 dBc under the fault (71.7 dBc
+intact), so its second entry, aimed at the row model_sfdr_level, is a listed miss in `signoff/pending`.
 
 | Block | Layout |
 |---|---|
@@ -190,12 +187,13 @@ slew takes the last 5 ns.
 
 ### CI time
 
-The whole of `.ci/run` took 3021 s in the run above (the whole circuit's rows 2427 s and its planted faults 483 s),
-on 8 cores of which the datasheet's runs held two. That is over the 30 minutes that CI aims at. The longest
-benches are the SFDR decks (5 corners and 10 mismatch samples), the test-mode bench (four long holds, 17.2 us a
-corner), the model bench at tt (about 8 minutes alone) and the planted faults, which rerun the settling row at
-every corner, the sequencer's bench, the power row and the model bench. The per-bench CPU time was not measured in
-this run.
+The whole of `.ci/run` took 1484 s in the run above, on 8 cores with nothing else running: 1158 s for the whole
+circuit's rows, 268 s for its planted faults, and the rest for the layouts, the measurement tests and the drawn
+blocks' own configurations. That is within the 30 minutes that CI aims at. The longest benches are the SFDR decks
+(5 corners and 10 mismatch samples), the offset rows (30 transient samples and 150 operating points at each
+corner), the test-mode bench (four long holds, 17.2 us a corner), the model bench at tt and the planted faults,
+which rerun the settling row at every corner, the sequencer's bench, the power row and the model bench. The
+per-bench CPU time was not measured in this run.
 
 ## Set-up and use
 
