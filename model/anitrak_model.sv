@@ -20,30 +20,30 @@ module anitrak_model (
 
     localparam real STEP_NS = 0.02;
 
-    // Defaults: the model bench at tt (core extracted, 1.8 V, 27 C) at commit 494e038, copied from its
-    // model_params.txt
+    // Defaults: the model bench at tt (core extracted, 1.8 V, 27 C) in the CI run of commit 2a3f226,
+    // copied from its model_params.txt
 
     // track loop
-    real gain          = 0.9993;
-    real offset_v      = -3.143e-12;
-    real a2_per_v      = 4.697e-12;
-    real a3_per_v2     = 0.0004641;
-    real tau_ns        = 2.070;
-    real tau_per_v2    = 0.1479;
-    real slew_v_per_ns = 0.2581;
+    real gain          = 0.9995;
+    real offset_v      = -1.139e-12;
+    real a2_per_v      = 8.984e-13;
+    real a3_per_v2     = 0.0003727;
+    real tau_ns        = 2.143;
+    real tau_per_v2    = 0.1432;
+    real slew_v_per_ns = 0.2590;
 
     // sampling
     real aperture_ns    = 0.965;
-    real pedestal_v     = 6.764e-09;
-    real pedestal_gain  = -0.001818;
-    real noise_v        = 0.0002716;
-    real residue_gain   = 5.095e-05;
-    real residue_per_v2 = -2.978e-05;
+    real pedestal_v     = -6.2e-07;
+    real pedestal_gain  = -0.001832;
+    real noise_v        = 0.0002522;
+    real residue_gain   = 1.627e-05;
+    real residue_per_v2 = 1.625e-05;
 
     // hold
-    real droop_v_per_ns  = 6.485e-14;
-    real feedthrough     = -0.0005032;
-    real feedthrough_ns  = -0.002476;
+    real droop_v_per_ns  = -1.298e-13;
+    real feedthrough     = -0.000506;
+    real feedthrough_ns  = -0.002497;
     real clip_knee_v     = 1.0;
     real clip_width_v    = 0.02;
     real clip_gain       = 0.0;
@@ -51,9 +51,9 @@ module anitrak_model (
 
     // test buffer into the pad
     real pad_gain          = 0.9999;
-    real pad_offset_v      = 9.154e-07;
-    real pad_tau_ns        = 3.236;
-    real pad_slew_v_per_ns = 0.07075;
+    real pad_offset_v      = 1.033e-06;
+    real pad_tau_ns        = 3.162;
+    real pad_slew_v_per_ns = 0.07065;
 
     int  seed = 1;
 
