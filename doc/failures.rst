@@ -5,9 +5,11 @@ Each note gives what failed, why, and what was changed, and names the run behind
 commit and view. A bench run by hand is ``signoff sim signoff/anitrak.toml BENCH --corner CORNER``, with
 ``--schematic`` where the view is the schematic, and is called a design-time run. Many runs were made on a working
 copy that was never committed, and those are placed between the commits around them. Nothing was drawn before
-commit 1bf0fb7, so every figure before it is on the schematic. The circuits of commits 6727501 and 48467ff differ
-from the delivered one (3a31b80) only in trkb's wire estimate (20 fF against 35 fF), and "CI of 6727501" is the
-earlier run of ``.ci/run``. The README's figures come from the CI run of 3a31b80.
+commit 1bf0fb7, so every figure before it is on the schematic. The delivered circuit is that of commit 8f9e03a,
+and the README's figures come from the CI run of commit 2a3f226, which has that circuit. A note that names an
+earlier commit quotes an earlier circuit: those of 6727501 and 48467ff differ from 3a31b80's only in trkb's wire
+estimate (20 fF against 35 fF), and 3a31b80 has the transconductor as it was before the offset fix at the end of
+this page.
 
 Error amplifier output common mode oscillated
 ---------------------------------------------
