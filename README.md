@@ -86,12 +86,6 @@ offset_150 holds the same figure over 150 samples at the track operating point, 
 uncertain by about 13% (`doc/offset.rst`). The settle bench also prints the peak of the slow undershoot that
 follows the ringing, 20 to 30 ns after the track edge: it is 0.23 mV against the 0.51 mV band at ss_hot.
 
-The transconductor of this circuit runs its G_mfb and G_mff tails at 0.64 and 0.96 mA and A at 1.04 mA, with pairs
-0.62 um long (commit 8f9e03a). Against the earlier circuit (CI of commit 3a31b80) that took the offset at ss_cold
-from 4.49 to 3.78 mV over 150 samples, the track loop at ff_hot from 51.3 to 53.7 deg, the local loop from 58.7 to
-64.0 deg and the noise estimate from 321.4 to 296.5 uV, and it cost about 1 ns of settling at the slow corners
-(16.8 to 17.9 ns worst) and 2,409 um² of transconductor area.
-
 `doc/datasheet.md` adds what the next stage needs beyond the rows, from `make datasheet` (commit edf70d9, core
 extracted): a track-mode bandwidth of 214 MHz at tt and 146 MHz at ss_hot, a full-power bandwidth of 91.0 and 71.3
 MHz, THD of -71.7 dBc at tt and -65.7 dBc at ss_cold, SNR and SINAD estimates of 62.9 and 62.4 dB at tt, supply and
@@ -175,15 +169,13 @@ specification's.
 The sf and fs corners run at 1.7 V, and the passives corners at the supply and temperature of the locked corner of
 their process, except the ff corner with low passives, which takes 1.7 V and 125 C. Slow transistors with fast
 passives at 1.7 V and 125 C miss the track loop's margin, because the track loop's crossing follows the passives
-while the hold amplifier runs on fixed currents and is slowest there. Three attempts on the circuit before the
-offset fix are recorded in `doc/attempts/crossed_margin_1.rst` to `crossed_margin_3.rst` (a lead resistor in
-series with C_H, the lead on part of C_H with longer nulling resistors, and more current in the hold amplifier's
-output stage). Each lost the hold amplifier's own loop at the crossing or at ss_cold, or took the power row over
-8 mW, so none was kept. The offset fix of commit 8f9e03a made the local loop faster, which took this crossing from
-45.2 to 48.1 deg and met its settling and local-loop rows (20.25 ns and 49.5 deg before). The miss stands in
-`signoff/pending` with the noise row. Fast transistors at 1.7 V and 125 C settle in 19.2 ns with typical passives
-and 19.7 ns at fs, the least settling margin of any corner, where a slow undershoot after the overshoot of the
-slew takes the last 5 ns.
+while the hold amplifier runs on fixed currents and is slowest there. Three attempts on the circuit before commit
+8f9e03a, whose transconductor ran other currents, are recorded in `doc/attempts/crossed_margin_1.rst` to
+`crossed_margin_3.rst` (a lead resistor in series with C_H, the lead on part of C_H with longer nulling resistors,
+and more current in the hold amplifier's output stage). Each lost the hold amplifier's own loop at the crossing or
+at ss_cold, or took the power row over 8 mW, so none was kept. The miss stands in `signoff/pending` with the noise
+row. Fast transistors at 1.7 V and 125 C settle in 19.2 ns with typical passives and 19.7 ns at fs, the least
+settling margin of any corner, where a slow undershoot after the overshoot of the slew takes the last 5 ns.
 
 ### CI time
 
