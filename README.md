@@ -174,8 +174,9 @@ while the hold amplifier runs on fixed currents and is slowest there. Three atte
 `crossed_margin_3.rst` (a lead resistor in series with C_H, the lead on part of C_H with longer nulling resistors,
 and more current in the hold amplifier's output stage). Each lost the hold amplifier's own loop at the crossing or
 at ss_cold, or took the power row over 8 mW, so none was kept. The miss stands in `signoff/pending` with the noise
-row. Fast transistors at 1.7 V and 125 C settle in 19.2 ns with typical passives and 19.7 ns at fs, the least
-settling margin of any corner, where a slow undershoot after the overshoot of the slew takes the last 5 ns.
+row. At 1.7 V and 125 C the 1 V step settles in 19.2 ns with fast transistors and typical passives and in 19.7 ns
+at fs, the least settling margin of any corner, where a slow undershoot after the overshoot of the slew takes the
+last 5 ns.
 
 ### CI time
 
