@@ -45,9 +45,11 @@ generator, test mux and test buffers are schematics with junction areas and esti
 and the second track-loop row run every block on its schematic, as their definitions ask. The schematic column is
 the same benches with every block on its schematic (design-time run of `signoff sim signoff/anitrak.toml sfdr
 sfdr_high noise settle loop local cmfb buffer testmode power function startup --schematic --samples 0` on commit
-2a3f226). The commits after 2a3f226 change only documents, pending rows and the comment lines of a planted fault's
-patch, and CI was not run whole on them. Worst is over the five corners (tt 1.8 V 27 C, ss 1.7 V 125 C and -40 C,
-ff 1.9 V -40 C and 125 C) unless a row says otherwise.
+2a3f226). The commits after 2a3f226 change documents, pending rows, the comment lines of a planted fault's patch
+and the model's default parameters, which now are the tt values that this run's model bench fitted. A second run of
+`.ci/run` on a clean clone of commit 888b1d8, which has all of them but the last README edits, exited 0 in 1283 s
+with the same verdicts and the same value of every row at every corner. Worst is over the five corners (tt 1.8 V 27
+C, ss 1.7 V 125 C and -40 C, ff 1.9 V -40 C and 125 C) unless a row says otherwise.
 
 | Row | Limit | Extracted, worst | Where | Range | Schematic, worst | Where | Status |
 |---|---|---|---|---|---|---|---|
@@ -180,13 +182,13 @@ last 5 ns.
 
 ### CI time
 
-The whole of `.ci/run` took 1484 s in the run above, on 8 cores with nothing else running: 1158 s for the whole
-circuit's rows, 268 s for its planted faults, and the rest for the layouts, the measurement tests and the drawn
-blocks' own configurations. That is within the 30 minutes that CI aims at. The longest benches are the SFDR decks
-(5 corners and 10 mismatch samples), the offset rows (30 transient samples and 150 operating points at each
-corner), the test-mode bench (four long holds, 17.2 us a corner), the model bench at tt and the planted faults,
-which rerun the settling row at every corner, the sequencer's bench, the power row and the model bench. The
-per-bench CPU time was not measured in this run.
+The whole of `.ci/run` took 1484 s in the run above, and 1283 s in the second run, on 8 cores with nothing else
+running. The first run spent 1158 s on the whole circuit's rows, 268 s on its planted faults, and the rest for the
+layouts, the measurement tests and the drawn blocks' own configurations. That is within the 30 minutes that CI aims
+at. The longest benches are the SFDR decks (5 corners and 10 mismatch samples), the offset rows (30 transient
+samples and 150 operating points at each corner), the test-mode bench (four long holds, 17.2 us a corner), the
+model bench at tt and the planted faults, which rerun the settling row at every corner, the sequencer's bench, the
+power row and the model bench. The per-bench CPU time was not measured in this run.
 
 ## Set-up and use
 
