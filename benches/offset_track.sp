@@ -20,7 +20,9 @@ alter vip dc = 0.91
 alter vin dc = 0.89
 op
 let gain = (v(outp) - v(outn) - op1.out_zero)/(v(inp) - v(inn) - op1.in_zero)
-let offset_mv = 1e3*op1.out_zero/gain
-print gain offset_mv
+let in_zero_mv = 1e3*op1.in_zero
+let out_ref_mv = 1e3*op1.out_zero/gain
+let offset_mv = out_ref_mv - in_zero_mv
+print gain in_zero_mv out_ref_mv offset_mv
 .endc
 .end
