@@ -171,7 +171,7 @@ present 35 fF.
      - The offset row had been met by a favourable draw. Its per-device budget is 4.7 mV, from the pfet_01v8_lvt pairs G_mfb and G_mff and A's lvt input pair.
      - high
      - A's pair regular-vt at the same size, G_mfb and G_mff 0.55 um long, A's tail 0.64 mA. Larger devices on S or y were tried and cost the local loop too much. Row 43 then took the pairs to 0.62 um, their tails to 0.64 and 0.96 mA and A's tail to 1.04 mA.
-     - ``offset_schematic``: 3.39 mV worst with CI's seed (ss_cold, CI), 3.13 mV at tt with ``--seed 2`` (design-time, commit 8f9e03a). ``offset_150``: 3.78 mV worst (ss_cold, CI). Budget 3.80 mV at ss_cold and 3.19 mV at tt (doc/offset.rst). ``loop`` at ff_hot: 53.7 deg (CI).
+     - ``offset_schematic``, referred to the pins: 3.46 mV worst with CI's seed (ss_cold), 3.21 mV at tt with ``--seed 2``. ``offset_150``: 3.86 mV worst (ss_cold). Budget 3.88 mV at ss_cold and 3.28 mV at tt (all design-time, commit b9f5fb2, doc/offset.rst). ``loop`` at ff_hot: 53.7 deg (CI).
    * - 29
      - The extracted transconductor had one device per finger and made the whole-circuit benches five times slower.
      - medium
@@ -305,7 +305,7 @@ rows 39 to 42.
      - At ss_cold 150 fixed-seed samples gave an offset sigma of 4.49 mV, because gm_fb times R_fb is highest there.
      - high
      - Pair tails cut to 0.8, A's tail raised to 1.04 mA, pairs 0.62 um long.
-     - ``offset_150``: 3.78 mV at ss_cold.
+     - ``offset_150``: 3.86 mV at ss_cold.
    * - 44
      - Fast transistors with low passives at 1.7 V, 125 C left 48.1 deg in the track loop and 20.00 ns of settling.
      - low

@@ -469,6 +469,12 @@ the slow corners, set by the slew current, went from 16.4 and 16.8 ns to 17.9 an
 core extracted). The figures of the fix are design-time runs on commit 8f9e03a, ``offset_track`` on the
 schematic and the rest with the core extracted.
 
+Those offset figures, before and after the fix, were read at the output with the sources at zero. The IP's own
+offset draws a differential current through the sources' 50 ohm, so the pins then stand at 0.11 mV sigma from zero,
+and the row asks for the offset at the input. Commit b9f5fb2 refers both offset benches to the pins. Read that way
+the 150-sample sigma is 3.28, 3.26, 3.86, 3.26 and 2.90 mV, and the locked row's 30 samples give 3.46 mV at ss_cold
+(design-time, schematic).
+
 The track loop at fast transistors with low passives
 ----------------------------------------------------
 

@@ -17,9 +17,11 @@ the corner that sets the row: with 1 mV in series with one G_mfb gate the output
 The offset row asks for a sigma of at most 4 mV over 30 fixed-seed mismatch samples on the schematic, and like
 every row of the specification it holds at every corner. A sigma taken from 30 samples is uncertain by about 13%,
 so the project's own row ``offset_150`` holds the same figure over 150 samples at each locked corner. Its bench,
-``offset_track``, takes one operating point a sample with the clock held high and divides the differential output
-by the track gain from the pins. Over seeds 1 to 30 it gives the sigma of the locked row's ``offset`` bench, whose
-figure is the mean of four held values, within 0.03 mV at tt, ss_cold and ff_hot. The samples come from the kit's own mismatch model, which draws one threshold shift per
+``offset_track``, takes one operating point a sample with the clock held high, divides the differential output by
+the track gain from the pins and subtracts the pins' own differential voltage, so the figure is the offset at the
+pins. That voltage is not zero, because the IP's offset draws a differential current through the sources' 50 ohm
+(0.11 mV sigma at ss_cold). The locked row's ``offset`` bench subtracts the pins at each sampling edge from the held
+value it reads, and over seeds 1 to 30 the two benches give the same sigma within 0.03 mV at all five corners. The samples come from the kit's own mismatch model, which draws one threshold shift per
 MOS instance and one resistance shift per poly bar and per bar head, in netlist order. A device added anywhere in
 the netlist therefore redraws every device after it.
 
@@ -33,7 +35,7 @@ mismatch draw, so the step is the same as a 1 mV source in series with the gate.
 instance ``delvto`` in place of the model's own, and the kit's corner models carry their process shift there, so
 the step is written as the model's value plus 1 mV. Written as 1 mV alone it is harmless at tt and moves the
 device by tens of mV at ss_cold. For each res_high_po bar the body is stepped by 1%. Each step gives a
-sensitivity of the differential output, and the sensitivity times the kit's sigma for that device is its
+sensitivity of the differential output less the differential voltage at the pins, and the sensitivity times the kit's sigma for that device is its
 contribution. The contributions add as a root sum of squares. The bar heads were not stepped. For the S sink
 resistors, the only bars that count, the kit's head sigma (2.6%) on a head that is 4% of the bar would add about
 0.2 mV in root sum, which moves the totals below by under 0.01 mV.
@@ -83,27 +85,27 @@ pair's figure is the root sum of its two devices, whose sensitivities are equal 
    * - G_mff pair (XMzp, XMzn), pfet_01v8_lvt
      - 120 / 0.62
      - 1.26 mV
-     - 1.14 mV/mV
-     - 2.04 mV
-     - 1.55 mV
+     - 1.15 mV/mV
+     - 2.05 mV
+     - 1.56 mV
    * - A's input pair (XMap, XMan), nfet_01v8
      - 150 / 0.35
      - 0.53 mV
-     - 1.94 mV/mV
-     - 1.45 mV
-     - 1.43 mV
+     - 2.03 mV/mV
+     - 1.52 mV
+     - 1.51 mV
    * - A's diode loads (XMdp, XMdn), pfet_01v8
      - 65 / 0.25
      - 1.45 mV
-     - 0.66 mV/mV
+     - 0.69 mV/mV
+     - 1.42 mV
      - 1.35 mV
-     - 1.29 mV
    * - A's cross-coupled pair (XMxp, XMxn), pfet_01v8
      - 52 / 0.25
      - 1.62 mV
-     - 0.53 mV/mV
+     - 0.55 mV/mV
+     - 1.27 mV
      - 1.21 mV
-     - 1.15 mV
    * - Sigma sinks (XMkp, XMkn), nfet_01v8
      - 64 / 2
      - 0.30 mV
@@ -114,16 +116,16 @@ pair's figure is the root sum of its two devices, whose sensitivities are equal 
      -
      -
      -
-     - 0.41 mV
+     - 0.42 mV
      - 0.39 mV
    * - total
      -
      -
      -
-     - 3.80 mV
-     - 3.19 mV
+     - 3.88 mV
+     - 3.28 mV
 
-The two transconductor pairs give 60% of the variance at ss_cold and 48% at tt. The pfet_01v8_lvt pairs carry
+The two transconductor pairs give 58% of the variance at ss_cold and 46% at tt. The pfet_01v8_lvt pairs carry
 the kit's largest coefficient, and only they reach the output through gm_fb times R_fb.
 
 The samples agree with the budget. Over 150 fixed-seed samples (seeds 1 to 150) at the track operating point
@@ -137,16 +139,16 @@ the sigma is:
      - ss_cold
      - ff_cold
      - ff_hot
-   * - 3.19 mV
-     - 3.17 mV
-     - 3.78 mV
-     - 3.15 mV
-     - 2.79 mV
+   * - 3.28 mV
+     - 3.26 mV
+     - 3.86 mV
+     - 3.26 mV
+     - 2.90 mV
 
-The locked row's 30 samples of the ``offset`` bench give 2.90, 2.91, 3.39, 2.87 and 2.59 mV at the same corners
-with CI's seed, and 3.13 mV at tt with ``--seed 2``. All of these are design-time runs of ``signoff sim
-signoff/anitrak.toml offset_track`` (or ``offset_schematic``) ``--corner CORNER`` on commit 8f9e03a, as is the
-budget above.
+The locked row's 30 samples of the ``offset`` bench give 2.99, 2.99, 3.46, 2.98 and 2.70 mV at the same corners
+with CI's seed, and 3.21 mV at tt with ``--seed 2``. All of these are design-time runs of ``signoff sim
+signoff/anitrak.toml offset_track`` (or ``offset_schematic``) ``--corner CORNER`` on commit b9f5fb2, whose
+circuit is that of commit 8f9e03a, as is the budget above.
 
 Sizing
 ------
@@ -166,6 +168,7 @@ before (``doc/failures.rst`` gives the runs). The S and Sigma sinks follow their
 
 Degenerating the pairs with resistors, the other way to lower gm_fb, lowers the local loop's gain at the same
 capacitance and costs the settling row on the drawn core (``doc/failures.rst``). The other levers were tried on
-scratch copies of the present circuit, core extracted: a 40% wider A pair gave 3.62 mV at ss_cold but took 4 deg
-from the local loop and left 50.2 deg in the track loop at ff with low passives, 1.7 V and 125 C, and pairs
+scratch copies of the present circuit, core extracted. With the offset read at the output, before the benches
+referred it to the pins, where the present sizes give 3.78 mV at ss_cold, a 40% wider A pair gave 3.62 mV but took
+4 deg from the local loop and left 50.2 deg in the track loop at ff with low passives, 1.7 V and 125 C, and pairs
 0.66 um long gave 3.65 mV and 18.4 ns of settling at that crossing. Neither was kept.

@@ -42,14 +42,16 @@ configuration of its own with DRC, LVS and one row on the block alone.
 The extracted column comes from a run of `.ci/run` on a clean clone of commit 2a3f226 with an empty HOME (8 cores,
 1484 s), in which the four drawn blocks are extracted flat (capacitance only) and the bias, hold amplifier, clock
 generator, test mux and test buffers are schematics with junction areas and estimated wire loads. The offset rows
-and the second track-loop row run every block on its schematic, as their definitions ask. The schematic column is
-the same benches with every block on its schematic (design-time run of `signoff sim signoff/anitrak.toml sfdr
-sfdr_high noise settle loop local cmfb buffer testmode power function startup --schematic --samples 0` on commit
-2a3f226). The commits after 2a3f226 change documents, pending rows, the comment lines of a planted fault's patch
-and the model's default parameters, which now are the tt values that this run's model bench fitted. A second run of
-`.ci/run` on a clean clone of commit 888b1d8, which has all of them but the last README edits, exited 0 in 1283 s
-with the same verdicts and the same value of every row at every corner. Worst is over the five corners (tt 1.8 V 27
-C, ss 1.7 V 125 C and -40 C, ff 1.9 V -40 C and 125 C) unless a row says otherwise.
+and the second track-loop row run every block on its schematic, as their definitions ask. The offset rows' figures
+are design-time runs on commit b9f5fb2, whose benches refer the offset to the pins (the CI run read it at the
+output, 3.39 and 3.78 mV at ss_cold). The schematic column is the same benches with every block on its schematic
+(design-time run of `signoff sim signoff/anitrak.toml sfdr sfdr_high noise settle loop local cmfb buffer testmode
+power function startup --schematic --samples 0` on commit 2a3f226). The commits after 2a3f226 change documents,
+pending rows, the comment lines of a planted fault's patch and the model's default parameters, which now are the tt
+values that this run's model bench fitted. A second run of `.ci/run` on a clean clone of commit 888b1d8, which has
+all of them but the last README edits, exited 0 in 1283 s with the same verdicts and the same value of every row at
+every corner. Worst is over the five corners (tt 1.8 V 27 C, ss 1.7 V 125 C and -40 C, ff 1.9 V -40 C and 125 C)
+unless a row says otherwise.
 
 | Row | Limit | Extracted, worst | Where | Range | Schematic, worst | Where | Status |
 |---|---|---|---|---|---|---|---|
@@ -66,8 +68,8 @@ C, ss 1.7 V 125 C and -40 C, ff 1.9 V -40 C and 125 C) unless a row says otherwi
 | Hold amplifier loop through C_H, switch closed | at least 50 deg | 56.4 deg | ss_cold | 56.4 to 72.8 | 54.9 deg | ss_cold | met |
 | Hold amplifier loop through C_H, switch open | at least 50 deg | 77.9 deg | ss_cold | 77.9 to 101.0 | 78.7 deg | ss_cold | met |
 | Start-up after a 1 us ramp | at most 2 us | 0.08 us | ss_cold | 0 to 0.08 | 0.08 us | ss_cold | met |
-| Offset, sigma of 30 samples on the schematic | at most 4 mV | | | | 3.39 mV | ss_cold | met, 2.59 to 3.39 |
-| Offset, sigma of 150 samples on the schematic (row offset_150) | at most 4 mV | | | | 3.78 mV | ss_cold | met, 2.79 to 3.78 |
+| Offset, sigma of 30 samples on the schematic | at most 4 mV | | | | 3.46 mV | ss_cold | met, 2.70 to 3.46 |
+| Offset, sigma of 150 samples on the schematic (row offset_150) | at most 4 mV | | | | 3.86 mV | ss_cold | met, 2.90 to 3.86 |
 | Test pad against the core's held value | at most 2 mV | 0.90 mV | ss_hot | 0.14 to 0.90 | 0.94 mV | ss_hot | met |
 | Power, normal mode | at most 8 mW | 7.76 mW | tt only | | 7.75 mW | tt only | met |
 | Held-sample error, typical | at most 10 mV | 1.69 mV | tt | | 1.61 mV | tt | met |

@@ -79,7 +79,7 @@ README gives each row's range over the corners.
 | Test buffer phase margin | at least 50 deg | 66.5 deg | ff_hot | extracted |
 | Hold amplifier loop through C_H, track and hold | at least 50 deg | 56.4 deg | ss_cold | extracted |
 | Start-up after a 1 us supply ramp | at most 2 us | 0.08 us | ss_cold | extracted |
-| Offset sigma, 30 fixed-seed samples | at most 4 mV | 3.39 mV (3.78 mV over 150 samples) | ss_cold | schematic |
+| Offset sigma, 30 fixed-seed samples, at the pins | at most 4 mV | 3.46 mV (3.86 mV over 150 samples) | ss_cold | schematic |
 | Test pad against the core's held value, 1 us into a hold | at most 2 mV | 0.90 mV | ss_hot | extracted |
 | Power, normal mode | at most 8 mW | 7.76 mW | tt | extracted |
 | Held-sample error, 312.5 kHz tone | at most 10 mV | 2.69 mV | ss_hot | extracted |
